@@ -1,0 +1,27 @@
+* adc8 conversion of three DC inputs
+.include macro_fixture.sp
+.model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
+
+* code 25 centre, mid-scale edge, code 230 centre
+vin vin_src 0 pwl(0 0.69921875 6u 0.69921875 6.1u 1.5 14u 1.5 14.1u 2.30078125)
+
+vclk clk_src 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n)
+vrst rst_src 0 {dvdd}
+vpd pd_src 0 pwl(0 {dvdd} 100n {dvdd} 102n 0)
+vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
+
+.tran 2n 26.8u
+
+* power over the middle conversion
+.meas tran i_avdd avg i(vavdd) from=11.125u to=19.125u
+.meas tran i_dvdd avg i(vdvdd) from=11.125u to=19.125u
+.meas tran i_refh avg i(vrefh) from=11.125u to=19.125u
+.meas tran i_refl avg i(vrefl) from=11.125u to=19.125u
+.meas tran active_mw param='-1000*(vdd*i_avdd + dvdd*i_dvdd + 2.5*i_refh + 0.5*i_refl)'
+
+.control
+save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vavdd) i(vdvdd) i(vrefh) i(vrefl)
+run
+wrdata conversion.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.endc
+.end

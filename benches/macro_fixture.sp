@@ -1,0 +1,23 @@
+* adc8 macro with supplies and references
+.include ../top/adc8.sp
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* references through their pin resistance
+vrefh refh_src 0 2.5
+rrefh refh_src refh 10
+vrefl refl_src 0 0.5
+rrefl refl_src refl 10
+
+* input through its source impedance
+rvin vin_src vin 200
+
+* logic inputs through their drivers
+rclk clk_src clk 50
+rrst rst_src rst_n 50
+rpd pd_src pd 50
+rstart start_src start 50
+
+xadc avdd 0 dvdd vin refh refl clk rst_n pd start dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done ready adc8

@@ -1,0 +1,1 @@
+"""Measurements of adc8 runs."""
