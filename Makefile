@@ -21,6 +21,7 @@ tables:
 	python3 tables/make_tables.py
 
 test: cosim
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
 signoff: cosim

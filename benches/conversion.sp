@@ -12,16 +12,22 @@ vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 
 .tran 2n 26.8u
 
-* power over the middle conversion
-.meas tran i_avdd avg i(vavdd) from=11.125u to=19.125u
-.meas tran i_dvdd avg i(vdvdd) from=11.125u to=19.125u
-.meas tran i_refh avg i(vrefh) from=11.125u to=19.125u
-.meas tran i_refl avg i(vrefl) from=11.125u to=19.125u
-.meas tran active_mw param='-1000*(vdd*i_avdd + dvdd*i_dvdd + 2.5*i_refh + 0.5*i_refl)'
-
 .control
-save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vavdd) i(vdvdd) i(vrefh) i(vrefl)
+save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) v(avdd) v(dvdd) v(refh_src) v(refl_src)
 run
+
+* power over the middle conversion, from every supply and reference pin
+meas tran i_avdd avg i(vavdd) from=11.125u to=19.125u
+meas tran i_dvdd avg i(vdvdd) from=11.125u to=19.125u
+meas tran i_refh avg i(vrefh) from=11.125u to=19.125u
+meas tran i_refl avg i(vrefl) from=11.125u to=19.125u
+meas tran v_avdd avg v(avdd) from=11.125u to=19.125u
+meas tran v_dvdd avg v(dvdd) from=11.125u to=19.125u
+meas tran v_refh avg v(refh_src) from=11.125u to=19.125u
+meas tran v_refl avg v(refl_src) from=11.125u to=19.125u
+let active = -1000*(v_avdd*i_avdd + v_dvdd*i_dvdd + v_refh*i_refh + v_refl*i_refl)
+echo "active_mw = $&active"
+
 wrdata conversion.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 .end

@@ -1,0 +1,48 @@
+* reference buffer for VXL
+.subckt refbuf_lo AVDD VSS INP OUT IBIAS PD PD_B
+
+* terminate the bias current and make the PMOS bias line
+xmb IBIAS IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 10 at L=2u, 0.8 uA/um, 5 uA
+xmbn pb IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ copy of mb, 5 uA into mbp
+xmbp pb pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gm/ID 9 at L=2u, 0.25 uA/um, 5 uA
+
+* tail, four units: 20 uA
+xmt1 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp, 5 uA
+xmt2 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp
+xmt3 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp
+xmt4 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp
+
+* input pair, OUT fed back to the minus input
+xmi_p d2 INP tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ gm/ID 6 at L=1u, 1.4 uA/um, 10 uA: low gm sets GBW with a small Cc
+xmi_n d1 OUT tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as mi_p
+
+* mirror load
+xml_1a d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units: gm/ID 8 at L=1u, 2.5 uA/um, 10 uA
+xml_1b d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the load
+xml_2a d2 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as ml_1a
+xml_2b d2 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the load
+
+* output stage, 25 uA
+xmo1 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five units of the load: same density, no systematic offset
+xmo2 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo3 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo4 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo5 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xms1 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ source, five units of mbp: 25 uA
+xms2 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
+xms3 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
+xms4 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
+xms5 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
+
+* Miller compensation
+xcc d2 cz cap_cmim w=21.6u l=21.6u $ 0.70 pF: 20 uA / 0.7 pF = 28 V/us, GBW near 11 MHz
+xrz cz OUT VSS rppd w=1u l=70u b=0 $ 18 kOhm, four times 1/gm2: zero near the output pole at 2.5 pF
+
+* clamp the gates in power-down
+xmpd_nb IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the bias mirror off
+xmpd_pb pb PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds tail and source off
+xmpd_d2 d2 PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the output device off
+
+* wire loads
+cw_out OUT VSS 30f $ wire load estimate
+.ends refbuf_lo

@@ -1,0 +1,97 @@
+* flip-around sample-and-hold
+.subckt sha AVDD VSS VIN RES VCM OUT B IBIAS PD PD_B P_TRK P_TRK_B P_SMPIN P_SMPIN_B P_SMPRES P_SMPRES_B P_HLD P_HLD_B
+
+* bias input diode and half-unit mirrors
+xmb0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 14 at L=1u: 0.57 uA/um, 5 uA
+xmb1 vbp IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
+xmb2 vcp IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
+xmb3 vbp vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 2.5 uA, W set for 43 uA in the fold sources at their low VSD
+xmb4 vcp vcp AVDD AVDD sg13_hv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gm/ID 3, VSG sets 0.45 V on the fold source
+xmb5 vcn vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ copy of xmb3, 2.5 uA
+xmb6 vcn vcn VSS VSS sg13_hv_nmos w=0.8u l=3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ gm/ID 4, VGS sets 0.3 V on the sinks
+
+* clamp bias rails in power-down
+xmk0 IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp, leakage only when open
+xmk1 vcn PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+xmk2 mirror PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+xmk3 vbp PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+xmk4 vcp PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp
+
+* tail, 8 units for 40 uA, sets the slew current
+xmt1 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt2 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt3 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt4 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt5 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt6 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt7 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+xmt8 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
+
+* input pair, plus input at VCM
+xm1a fold1 VCM tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u $ gm/ID 14 at L=1u: 0.57 uA/um, 20 uA per side
+xm1b fold1 VCM tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u $ next finger
+xm2a fold2 T tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u $ gm/ID 14 at L=1u: 0.57 uA/um, 20 uA per side
+xm2b fold2 T tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u $ next finger
+
+* fold current sources
+xm3a fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ gm/ID 10 at L=1u: 0.5 uA/um, 43 uA per side
+xm3b fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm3c fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm3d fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm4a fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ gm/ID 10 at L=1u: 0.5 uA/um, 43 uA per side
+xm4b fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm4c fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm4d fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+
+* PMOS cascodes
+xm5a mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 12 at L=0.45u: 0.69 uA/um, fT 1 GHz, 25 uA
+xm5b mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm5c mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm5d mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6a OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 12 at L=0.45u: 0.69 uA/um, fT 1 GHz, 25 uA
+xm6b OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6c OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6d OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+
+* NMOS cascode mirror
+xm7a mirror vcn sink1 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ gm/ID 15 at L=1u: 0.5 uA/um, low VDSAT for the 0.5 V swing, 25 uA
+xm7b mirror vcn sink1 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ next finger
+xm8a OUT vcn sink2 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ gm/ID 15 at L=1u: 0.5 uA/um, low VDSAT for the 0.5 V swing, 25 uA
+xm8b OUT vcn sink2 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ next finger
+xm9a sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ gm/ID 15 at L=1u: 0.5 uA/um, VDS 0.3 V, 25 uA
+xm9b sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm9c sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm9d sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm10a sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ gm/ID 15 at L=1u: 0.5 uA/um, VDS 0.3 V, 25 uA
+xm10b sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm10c sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm10d sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+
+* sampling capacitor, two 0.5 pF units
+xcs1 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
+xcs2 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
+
+* output compensation
+xcc OUT VSS cap_cmim w=16u l=16u $ 0.38 pF keeps 60 deg with the amp load open
+
+* S1 top-plate switch
+xs1n T P_TRK OUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron x Cs stays clear of the track loop UGF
+xs1p T P_TRK_B OUT AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ sized to cancel the NMOS charge at VCM
+
+* S2i input switch
+xs2in B P_SMPIN VIN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 kOhm mid-rail with the PMOS
+xs2ip B P_SMPIN_B VIN AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
+
+* S2r residue switch
+xs2rn B P_SMPRES RES VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ settles B in the 125 ns track
+xs2rp B P_SMPRES_B RES AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
+
+* S3 hold switch
+xs3n B P_HLD OUT VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps its pole far out of the hold loop
+xs3p B P_HLD_B OUT AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
+
+* wire loads
+cw_out OUT VSS 30f $ wire load estimate
+cw_b B VSS 20f $ wire load estimate
+cw_t T VSS 5f $ wire load estimate
+.ends sha

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, and rows DR9 to DR11 from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 28 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The far plate joined VX a half-clock before the charge was fixed, so a buffer that just met a 200 ns settling line was 0.67% of its step short and an input of 2.30078125 V read 232.
+     - p_ref closes at R1 from the stored decision, so the buffer and the reset both get 250 ns. The buffer is timed at R2 for the worst 1.5 V step.
+     - ``refbuf_loop`` prints ``farplate_error_mv`` at every corner. The ``conversion`` row converts the centre of code 230.
+   * - DR2
+     - high
+     - Opening S6 at F3 left signal-dependent charge on the floating far plate, a gain term of 0.09% to 0.25% that a reading at 200 ns never sees.
+     - The top-plate switch S7 (p_top) cuts X from 2C at F3, a half-clock before S6 opens. Its own charge is signal-independent and joins the amplifier offset.
+     - ``amp_gain`` prints ``hold_step_mv`` at every corner (budget 0.3 mV). The model comparison is not built yet.
+   * - DR3
+     - high
+     - The score code + 0.5 - x spends half an LSB on quantization, so a one-LSB error target was twice what the rows allow.
+     - The converter's own DC error target is 3.9 mV, split in the error budget. The input is taken when S1 actually opens.
+     - ``conversion`` and ``function_tt`` rows. ``tests/test_measure.py`` checks an ideal quantizer (within 0.5 LSB) and a one-LSB shift (caught).
+   * - DR4
+     - high
+     - pd_ana changed only on clock edges, so a chip that gates CLK with PD left the macro biased at about 380 uA.
+     - PD forces pd_ana and every switch line asynchronously. Only the release is synchronised.
+     - ``pd`` stops CLK at the PD edge. The logic bench that checks every line with the clock stopped is not built yet.
+   * - DR5
+     - medium
+     - The logic runs in d_cosim and draws nothing from DVDD, so its leakage of about 0.17 uA is missing from the power-down figure.
+     - The ``pd`` deck includes the synthesised control netlist from the kit's cell SPICE once the flow exists.
+     - Not built yet. The ``pd_current`` row stays pending for this reason.
+   * - DR6
+     - medium
+     - START before READY was undefined, and a START held through release would sample before the bias settles.
+     - START is ignored until READY, which follows the WAKE_CYCLES parameter.
+     - ``wakeup`` and ``wakeup_fast`` hold START high through release and fail unless the first sample is within one clock of 2 us and 1 us.
+   * - DR7
+     - medium
+     - A deck with DVDD fixed at 1.2 V never drives 1.08 V into the shifters at -40 C.
+     - Every deck takes DVDD from the corner's ``{dvdd}``.
+     - ``tests/test_decks.py`` fails on any deck whose DVDD source is not ``{dvdd}``.
+   * - DR8
+     - medium
+     - A typical gain error of 0.12% leaves the 0.3% mismatch limit 2.7 sigma away, so one of 30 seeds fails with about 10% odds.
+     - Typical gain error at most 0.08% (DC gain at least 80 dB), or larger capacitor units.
+     - ``amp_gain_mismatch`` row, 30 samples. Not run yet.
+   * - DR9
+     - high
+     - CLK may keep running in power-down. About 0.46 pF of clocked logic at 4 MHz and 1.32 V draws 2.4 uA against the 1 uA limit, and a deck that stops CLK never shows it.
+     - A latch-based clock gate at the CLK input of ``adc_ctrl`` closes while PD (or RST_N) is asserted. The ``pd`` deck measures with CLK stopped and again with CLK running, and both figures are judged.
+     - ``pd`` prints ``supply_ua`` for both windows. The logic's own current is counted only once the synthesised netlist is in the deck (DR5).
+   * - DR10
+     - high
+     - PD falling just after a CLK edge, with READY on the eighth edge, rejects a START at 2.0 us and accepts it only at 2.25 us, and the wake-up row never notices a late start.
+     - WAKE_CYCLES counts the two synchroniser stages and is 7 by default (3 for the 1 us deck), so READY is high by the seventh edge and a START at the eighth, 2.0 us after release, is taken. Both wake-up decks drop PD 5 ns after a CLK edge.
+     - ``wakeup`` and ``wakeup_fast`` fail unless START is taken by 2 us or 1 us after release. Rows ``wakeup_start`` and ``wakeup_fast_start`` bound ``first_sample_us``.
+   * - DR11
+     - high
+     - Each OTA holds part of the time without its next stage (the S/H before S6 closes, the amplifier before S2r closes), so a load-compensated OTA may have about 31 degrees of phase margin there while a bench with the load passes.
+     - Each OTA is checked in every hold case with the next stage connected and disconnected, and the lowest margin is judged.
+     - ``sha_loop`` and ``amp_loop`` print ``phase_margin_deg`` for both cases.
