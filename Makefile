@@ -30,7 +30,7 @@ signoff: cosim
 # One conversion at the typical corner; VIN sets the input in volts
 VIN ?= 1.2345
 convert: cosim
-	signoff sim signoff/adc.toml convert --corner tt --at vin=$(VIN)
+	signoff sim signoff/adc.toml convert --corner tt --at vin_volts=$(VIN)
 
 clean:
 	rm -rf build

@@ -3,11 +3,11 @@
 .model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
 
 * code 25 centre, mid-scale edge, code 230 centre
-vin vin_src 0 pwl(0 0.69921875 6u 0.69921875 6.1u 1.5 14u 1.5 14.1u 2.30078125)
+vin vin_src 0 pwl(0 0 200n 0.69921875 6u 0.69921875 6.1u 1.5 14u 1.5 14.1u 2.30078125)
 
 vclk clk_src 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n)
 vrst rst_src 0 {dvdd}
-vpd pd_src 0 pwl(0 {dvdd} 100n {dvdd} 102n 0)
+vpd pd_src 0 pwl(0 {dvdd} 500n {dvdd} 502n 0)
 vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 
 .tran 2n 26.8u

@@ -3,11 +3,11 @@
 .model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
 
 .param vin_volts=1.2345
-vin vin_src 0 {vin_volts}
+vin vin_src 0 pwl(0 0 200n {vin_volts})
 
 vclk clk_src 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n)
 vrst rst_src 0 {dvdd}
-vpd pd_src 0 pwl(0 {dvdd} 100n {dvdd} 102n 0)
+vpd pd_src 0 pwl(0 {dvdd} 500n {dvdd} 502n 0)
 vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 
 .tran 2n 10.7u

@@ -3,11 +3,12 @@
 .model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
 
 * 0.5 V to 2.5 V at 3/8 of the sample rate
-vin vin_src 0 sin(1.5 1.0 46875 0 0 10)
+vin vin_src vin_mid sin(0 1.0 46875 0 0 10)
+vin_offset vin_mid 0 pwl(0 0 200n 1.5)
 
 vclk clk_src 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n)
 vrst rst_src 0 {dvdd}
-vpd pd_src 0 pwl(0 {dvdd} 100n {dvdd} 102n 0)
+vpd pd_src 0 pwl(0 {dvdd} 500n {dvdd} 502n 0)
 vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 
 .tran 2n 66.7u

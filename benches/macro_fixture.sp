@@ -2,13 +2,15 @@
 .include ../top/adc8.sp
 
 * supplies
-vavdd avdd 0 {vdd}
+* AVDD and the references rise in 200 ns with PD asserted, because the powered-down macro, with every
+* capacitor plate between open switches, has no operating point that ngspice finds at full supply.
+vavdd avdd 0 pwl(0 0 200n {vdd})
 vdvdd dvdd 0 {dvdd}
 
 * references through their pin resistance
-vrefh refh_src 0 2.5
+vrefh refh_src 0 pwl(0 0 200n 2.5)
 rrefh refh_src refh 10
-vrefl refl_src 0 0.5
+vrefl refl_src 0 pwl(0 0 200n 0.5)
 rrefl refl_src refl 10
 
 * input through its source impedance

@@ -2,13 +2,13 @@
 .include macro_fixture.sp
 .model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
 
-vin vin_src 0 1.2
+vin vin_src 0 pwl(0 0 200n 1.2)
 
 * PD rises mid-conversion at 5 us and CLK stops on that edge, then CLK runs again at 4 MHz from 20 us with PD still high
 vclk_burst clk_mid 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n 20)
 vclk_late clk_src clk_mid pulse(0 {dvdd} 20.125u 2n 2n 123n 250n)
 vrst rst_src 0 {dvdd}
-vpd pd_src 0 pwl(0 {dvdd} 100n {dvdd} 102n 0 5.0u 0 5.002u {dvdd})
+vpd pd_src 0 pwl(0 {dvdd} 500n {dvdd} 502n 0 5.0u 0 5.002u {dvdd})
 vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 
 .tran 5n 33u

@@ -74,8 +74,9 @@ vsum sum_src 0 1.5
 rsum sum_src sum 1k
 
 * give the floating top plate a DC path for the hold operating point
-* The 1 TOhm to OUT puts its pole below 1 Hz and leaks under 1 pA in the transient.
-rdc_top xdut.t out 1T
+* The 100 GOhm to OUT must dominate the sign-off rshunt of 1 TOhm to ground, which would otherwise pull OUT to the
+* rail in hold. Its pole lies near 2 Hz and it leaks about 10 pA in the transient.
+rdc_top xdut.t out 100G
 
 .save v(out) v(vin) v(res) v(xdut.t) i(vasha)
 

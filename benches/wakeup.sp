@@ -3,7 +3,7 @@
 .model adc8_ctrl d_cosim simulation="$ROOT/build/cosim/wake7/adc_ctrl_cosim.so"
 
 * code 230 centre
-vin vin_src 0 2.30078125
+vin vin_src 0 pwl(0 0 200n 2.30078125)
 
 * PD falls 5 ns after a rising CLK edge, the latest start; START is held high throughout
 vclk clk_src 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n)

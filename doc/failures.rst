@@ -36,4 +36,64 @@ In ``shifters.sp``, ``.meas`` lines in the netlist that combined other measures 
 Operating point of the powered-down macro
 -----------------------------------------
 
-The whole-macro decks start in power-down, where every switch is open and the capacitor plates between open switches have no DC path. ngspice found no operating point (NaN on every node) and its transient fallback failed too. The sign-off options add ``rshunt=1e12``, a 1 TOhm conductance from every node to ground, which gives those nodes a DC level. It adds at most a few nanoamperes to the supply current at 3.6 V, which makes the power-down figure slightly pessimistic.
+The whole-macro decks start in power-down, where every switch is open and the capacitor plates between open switches have no DC path. At tt ngspice found no operating point (NaN on every node) until the sign-off options added ``rshunt=1e12``, a 1 TOhm conductance from every node to ground, which adds at most a few nanoamperes to any supply current. At ff, 105 C the operating point failed even so ("timestep too small" in the transient fallback). The macro decks now raise AVDD, REFH, REFL and VIN from 0 V in 200 ns with PD asserted, so the operating point is taken with every supply at 0 V, and PD is released at 0.5 us.
+
+Amplifier DC gain with plain cascodes
+-------------------------------------
+
+Plain cascodes gave the ``amp`` OTA only 71 dB of open-loop gain at mid-scale and 66 dB at 0.5 V. Gain boosters on both output cascodes raised it to 99 dB at mid-scale. At RES = 2.5 V the NMOS output cascode sees about 2.3 V from drain to source and its output resistance collapses (48 MOhm against 2.2 GOhm at 1.5 V), which the booster cannot recover, so the DC gain there is about 76 dB at tt. The closed-loop gain still meets its row at every corner.
+
+Amplifier hold step from the Cs kick
+------------------------------------
+
+The hold step was -3.5 mV, because the S/H capacitor Cs, precharged to the held sample, dumps up to 2 pC onto RES at R0 while the OTA slewed at about 25 uA. Raising the PMOS sources to 40 uA and the tail to 60 uA gives about 40 uA of slew and brought the step to -0.05 mV at tt.
+
+Amplifier hold step from S7
+---------------------------
+
+With S7 at 2u/4u its own charge injection moved R by +1.8 mV after F3. Resizing S7 to 1u/2.5u cancels the NMOS and PMOS charges at tt (-0.05 mV), but the cancellation does not hold at ss and ff, where the hold step misses its 0.3 mV budget. This is still open.
+
+Amplifier phase margin in hold without Cs
+-----------------------------------------
+
+The ``amp`` OTA is compensated by its load. In hold without the S/H capacitor its phase margin was 61.7 degrees at tt and 57.3 degrees at ff with one 0.5 pF compensation unit at RES. A second 0.5 pF unit brought it to 76.8 degrees at tt and 74.6 degrees at ff, and the gain at 200 ns still meets its row at every corner.
+
+S/H phase margin in track
+-------------------------
+
+The top-plate switch S1 (0.6u/1.2u) put its resistance times Cs inside the track loop of ``sha``, which left 46 degrees of phase margin. Widening S1 to 2u/5.1u and adding a 0.38 pF cap_cmim at OUT brought it to 79 degrees.
+
+S/H gain near the fold headroom
+-------------------------------
+
+The fold sources (0.3 V) and sinks (0.24 V) of the ``sha`` OTA sat too close to their saturation voltage, and the gain was about 69 dB. Retargeting them to about 0.45 V and 0.3 V with low-VDSAT sinks and cascodes brought the mid-range gain to 76 dB. At ss and ff the gain at one end of the output range is still short of 70 dB.
+
+S/H slew in the residue track
+-----------------------------
+
+In the 125 ns residue track the top plate must return Cs times the step of B, about 2 pC. The ``sha`` tail was raised to 40 uA for this, which puts the block near its 100 uA budget.
+
+S/H hold error from S1
+----------------------
+
+The net NMOS charge of S1 gave a +0.8 mV hold error. A PMOS width of 5.1 um, interpolated between runs at 4 um and 6 um, brought it to 0.3 mV at tt. It grows to 0.73 mV at ss and 0.90 mV at ff, past the 0.7 mV budget.
+
+S/H hold operating point in the loop bench
+------------------------------------------
+
+In hold the top plate of ``sha`` has no DC path, so the AC operating point did not converge. The ``sha_loop`` bench adds a resistor from the top plate to OUT. With 1 TOhm it lost against the sign-off ``rshunt`` of 1 TOhm to ground, OUT went to the rail in hold, and the bench read 35 degrees of phase margin. At 100 GOhm it dominates, and the margin reads 79 degrees again.
+
+Comparator decision memory
+--------------------------
+
+The SR latch of ``comp`` loaded its two latch nodes differently depending on the stored state, so each decision favoured the previous one. Equal buffer inverters and a NOR latch removed the bias.
+
+Comparator kickback
+-------------------
+
+The regenerative latch of ``comp`` kicked the preamplifier outputs through the gate-drain capacitance of the large input pair, and B moved by 4.5 mV. A cascoded preamplifier and a smaller latch input pair brought the kickback to 0.48 mV at tt. At ff it is 0.52 mV, just past the 0.5 mV budget.
+
+Measures in the netlist of a deck with a control block
+------------------------------------------------------
+
+The ``conversion`` deck had its power measures as ``.meas`` lines in the netlist and a ``run`` in its ``.control`` block. In batch mode ngspice then simulated the deck twice, and on the second pass the combined measure failed. The measures now run inside ``.control``, which simulates once.

@@ -1,7 +1,7 @@
 # Score a whole-macro run
 """Print error_lsb for each conversion of a run, and the wake-up time where asked.
 
-Usage: python3 -m measure.conversion RECORD --expect N [--wake-us T]
+Usage: python3 -m measure.conversion RECORD --expect N [--wake-us T] [--print-code]
 RECORD is the wrdata file of the deck; SIGNOFF_VDD and SIGNOFF_DVDD give the levels.
 """
 import argparse
@@ -33,6 +33,7 @@ def main(argv=None):
     parser.add_argument("record")
     parser.add_argument("--expect", type=int, required=True, help="conversions the run must hold")
     parser.add_argument("--wake-us", type=float, help="check the first sample against this wake-up time")
+    parser.add_argument("--print-code", action="store_true", help="print each code and input as figures too")
     args = parser.parse_args(argv)
     try:
         avdd = float(os.environ["SIGNOFF_VDD"])
@@ -53,6 +54,9 @@ def main(argv=None):
             errors.append(error)
             print(f"conversion {number}: sampled at {moment * 1e6:.4f} us, vin {vin:.6f} V, x {codes.ideal_position(vin):.3f}, code {code}")
             print(f"error_lsb = {error:.4f}")
+            if args.print_code:
+                print(f"code = {code}")
+                print(f"vin_v = {vin:.6f}")
         print(f"worst error {codes.worst(errors):+.4f} LSB over {len(errors)} conversions")
         if args.wake_us is not None:
             wake_check(record, dvdd, found[0][0], args.wake_us)

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# Results table from a sign-off run
+"""Print the README's results table from the spec tables and run folders of one sign-off run.
+
+Usage: python3 doc/make_results.py [RUN_FOLDER] (default build/signoff/adc)
+"""
+import csv
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def limits_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def read_rows():
+    """Every [[spec]] row of the configuration and its included limits, in file order."""
+    import tomllib
+
+    rows = []
+    for path in ("signoff/adc.limits.toml", "signoff/adc.toml"):
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return rows
+
+
+def run_seconds(folder):
+    """Wall time of one run, from its deck to its last log. Each run is one ngspice thread on its own core."""
+    deck = folder / "run.sp"
+    if not deck.exists():
+        return None
+    last = max(path.stat().st_mtime for path in folder.iterdir())
+    return last - deck.stat().st_mtime
+
+
+def main():
+    run = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "build/signoff/adc")
+    values = run / "spec" / "values.csv"
+    if not values.exists():
+        sys.exit(f"make_results: {values} is missing")
+    found = {}
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split()[0]
+            found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    pending = (ROOT / "signoff" / "pending").read_text() if (ROOT / "signoff" / "pending").exists() else ""
+
+    print("| row | figure | limit | tt | ss | ff | status |")
+    print("|---|---|---|---|---|---|---|")
+    for row in read_rows():
+        name = row["name"]
+        per_corner = found.get(name, {})
+        cells = []
+        for corner in ("tt", "ss", "ff"):
+            numbers = per_corner.get(corner)
+            if not numbers:
+                cells.append("")
+            elif len(set(numbers)) == 1:
+                cells.append(f"{numbers[0]:.4g}")
+            else:
+                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+        measured = [value for numbers in per_corner.values() for value in numbers]
+        if not measured:
+            status = "not built"
+        elif all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for value in measured):
+            status = "met"
+        else:
+            status = "unmet"
+        if row.get("stretch"):
+            status += " (stretch)"
+        elif re.search(rf"(?m)^\S*:spec:{re.escape(name)}\b", pending) and status == "met":
+            status = "met, pending"
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        print(f"| {name} | {row['figure']} | {limits_text(row)}{unit} | {' | '.join(cells)} | {status} |")
+
+    print()
+    print("| bench | run time at tt (s) |")
+    print("|---|---|")
+    for folder in sorted((run / "spec").glob("*/tt")):
+        seconds = run_seconds(folder)
+        if seconds is not None:
+            print(f"| {folder.parent.name} | {seconds:.0f} |")
+
+
+if __name__ == "__main__":
+    main()
