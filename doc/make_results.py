@@ -63,25 +63,25 @@ def main():
             if not numbers:
                 cells.append("")
             elif len(set(numbers)) == 1:
-                cells.append(f"{numbers[0]:.4g}")
+                cells.append(f"{numbers[0]:.5g}")
             else:
-                cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+                cells.append(f"{min(numbers):.5g} to {max(numbers):.5g}")
         measured = [value for numbers in per_corner.values() for value in numbers]
         if not measured:
             status = "not built"
         elif all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for value in measured):
-            status = "met"
+            status = "met on the schematic"
         else:
-            status = "unmet"
+            status = "unmet on the schematic"
         if row.get("stretch"):
             status += " (stretch)"
-        elif re.search(rf"(?m)^\S*:spec:{re.escape(name)}\b", pending) and status == "met":
-            status = "met, pending"
+        elif re.search(rf"(?m)^\S*:spec:{re.escape(name)}\b", pending) and status.startswith("met"):
+            status += ", pending"
         unit = f" {row['unit']}" if row.get("unit") else ""
         print(f"| {name} | {row['figure']} | {limits_text(row)}{unit} | {' | '.join(cells)} | {status} |")
 
     print()
-    print("| bench | run time at tt (s) |")
+    print("| bench | run time at tt (s), one ngspice thread |")
     print("|---|---|")
     for folder in sorted((run / "spec").glob("*/tt")):
         seconds = run_seconds(folder)
