@@ -21,7 +21,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - Opening S6 at F3 left signal-dependent charge on the floating far plate, a gain term of 0.09% to 0.25% that a reading at 200 ns never sees.
      - The top-plate switch S7 (p_top) cuts X from 2C at F3, a half-clock before S6 opens. Its own charge is signal-independent and joins the amplifier offset.
-     - ``amp_gain`` prints ``hold_step_mv`` at every corner (budget 0.3 mV). The model comparison is not built yet.
+     - Row ``amp_hold_step`` on the ``hold_step_mv`` of ``amp_gain`` at every corner (budget 0.3 mV). It is met at tt and unmet at ss and ff, and stands in ``signoff/pending``. The model comparison is not built yet.
    * - DR3
      - high
      - The score code + 0.5 - x spends half an LSB on quantization, so a one-LSB error target was twice what the rows allow.
@@ -51,7 +51,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - medium
      - A typical gain error of 0.12% leaves the 0.3% mismatch limit 2.7 sigma away, so one of 30 seeds fails with about 10% odds.
      - Typical gain error at most 0.08% (DC gain at least 80 dB), or larger capacitor units.
-     - ``amp_gain_mismatch`` row, 30 samples. Not run yet.
+     - ``amp_gain_mismatch`` row, 30 samples at tt, met in the sign-off run of the README (1.9964 to 2.0032).
    * - DR9
      - high
      - CLK may keep running in power-down. About 0.46 pF of clocked logic at 4 MHz and 1.32 V draws 2.4 uA against the 1 uA limit, and a deck that stops CLK never shows it.
@@ -66,4 +66,4 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - Each OTA holds part of the time without its next stage (the S/H before S6 closes, the amplifier before S2r closes), so a load-compensated OTA may have about 31 degrees of phase margin there while a bench with the load passes.
      - Each OTA is checked in every hold case with the next stage connected and disconnected, and the lowest margin is judged.
-     - ``sha_loop`` and ``amp_loop`` print ``phase_margin_deg`` for both cases.
+     - ``sha_loop`` and ``amp_loop`` print ``phase_margin_deg`` for both cases. The case held for the amplifier (57.3 degrees at ff without Cs), and a second 0.5 pF compensation unit at RES fixed it.
