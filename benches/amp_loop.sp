@@ -16,8 +16,13 @@ rvxl vxl_src vxl 100
 vvsh vsh_src 0 1.75
 rvsh vsh_src vsh 100
 
+* bias from the real cell, one output for each copy
+vpd pd 0 0
+vpd_b pd_b 0 {vdd}
+xbias avdd 0 pd pd_b ibias1 ibias2 ibias3 ibias4 ib_spare bias
+xspare ib_spare ib_spare 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
 * reset
-ibias1 avdd ibias1 5u
 vac1 vcm1 vcm_f dc 0 ac 1
 xdut1 avdd 0 vcm1 vsh vxh vxl res1 ibias1 off on on off on off off on on off off on amp
 xs2rn1 res1 off bcs1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -29,7 +34,6 @@ ccomp1 bcs1 0 20f
 rbcs1 bcs1 vcm_src 1g
 
 * amplify
-ibias2 avdd ibias2 5u
 vac2 vcm2 vcm_f dc 0 ac 1
 xdut2 avdd 0 vcm2 vsh vxh vxl res2 ibias2 off on off on on off off on off on on off amp
 xs2rn2 res2 off bcs2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -43,7 +47,6 @@ lop2 res2 xdut2.x 1g
 rbcs2 bcs2 vcm_src 1g
 
 * hold with Cs
-ibias3 avdd ibias3 5u
 vac3 vcm3 vcm_f dc 0 ac 1
 xdut3 avdd 0 vcm3 vsh vxh vxl res3 ibias3 off on off on off on off on off on off on amp
 xs2rn3 res3 on bcs3 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -56,7 +59,6 @@ ccomp3 bcs3 0 20f
 lop3 res3 xdut3.x 1g
 
 * hold without Cs
-ibias4 avdd ibias4 5u
 vac4 vcm4 vcm_f dc 0 ac 1
 xdut4 avdd 0 vcm4 vsh vxh vxl res4 ibias4 off on off on off on off on off on off on amp
 xs2rn4 res4 off bcs4 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -35,22 +35,23 @@ elatb latb 0 avdd lat 1
 xdut avdd_comp 0 inp vcm ib_comp pd pd_b lat latb d comp
 cd d 0 10f
 
-.save v(inp) v(vcm) v(lat) v(d) i(vacomp)
+.save v(avdd) v(inp) v(vcm) v(lat) v(d) i(vacomp)
 .tran 0.1n 33.6u
 
 .control
 run
-meas tran t_lat_p when v(lat)=1.65 rise=3
-meas tran t_d_p when v(d)=1.65 rise=1 td=2u
-meas tran t_lat_n when v(lat)=1.65 rise=4
-meas tran t_d_n when v(d)=1.65 fall=1 td=3u
+let ah = v(avdd)[0]/2
+meas tran t_lat_p when v(lat)=$&ah rise=3
+meas tran t_d_p when v(d)=$&ah rise=1 td=2u
+meas tran t_lat_n when v(lat)=$&ah rise=4
+meas tran t_d_n when v(d)=$&ah fall=1 td=3u
 let dec_p = (t_d_p - t_lat_p)*1e9
 let dec_n = (t_d_n - t_lat_n)*1e9
 echo "decision_ns = $&dec_p"
 echo "decision_ns = $&dec_n"
 
 * offset from the ramp, the first high decision on it
-meas tran t_off when v(d)=1.65 rise=1 td=3.5u
+meas tran t_off when v(d)=$&ah rise=1 td=3.5u
 meas tran v_in_off find v(inp) at=t_off
 meas tran v_cm_off find v(vcm) at=t_off
 let offset = (v_in_off - v_cm_off)*1e3

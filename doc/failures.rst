@@ -97,3 +97,13 @@ Measures in the netlist of a deck with a control block
 ------------------------------------------------------
 
 The ``conversion`` deck had its power measures as ``.meas`` lines in the netlist and a ``run`` in its ``.control`` block. In batch mode ngspice then simulated the deck twice, and on the second pass the combined measure failed. The measures now run inside ``.control``, which simulates once.
+
+Comparator timing at a fixed level
+----------------------------------
+
+``comp_check`` timed P_LATCH and D at 1.65 V, which is half of AVDD only at tt, so the decision time at ss and ff was taken at the wrong level. The levels are now half of the bench's AVDD at each corner.
+
+Amplifier loop bench without the real bias
+------------------------------------------
+
+``amp_loop`` fed its four amplifier copies from ideal 5 uA sources, because its operating point had failed with the ``bias`` cell, so the margins missed the bias spread over the corners (3.7 uA at ss, 7.0 uA at ff). With the sign-off ``rshunt`` the operating point converges, and the bench now takes the four currents from one ``bias`` cell, the fifth output into a diode.
