@@ -23,7 +23,7 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/adc.toml`, made by `.ci/run` on a clean clone of commit 4976eaa on 2026-12-23, and every one of them is from the transistor schematics (no block is drawn yet). The table was written by `doc/make_results.py` from that run's `spec/values.csv`. Each corner column gives the least and greatest value printed at that corner. The run ended in `SIGNOFF OPEN`, because every row that fails, and every part that is not built yet (the model, the logic's own bench and flow, the layout and the planted faults), is listed in `signoff/pending`.
+The figures below come from one run of `signoff run signoff/adc.toml`, made by `.ci/run` on a clean clone of commit 2c3fab7 on 2026-12-23, with the locked limits beside it, and every one of them is from the transistor schematics (no block is drawn yet). The table was written by `doc/make_results.py` from that run's `spec/values.csv`. Each corner column gives the least and greatest value printed at that corner. The run ended in `SIGNOFF OPEN`, because every row that fails, and every part that is not built yet (the model, the logic's own bench and flow, the layout and the planted faults), is listed in `signoff/pending`.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from one run of `signoff run signoff/adc.toml`, made by `
 | active_power | conversion.active_mw | <= 1.6 mW | 1.2563 |  |  | met on the schematic |
 | amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9997 to 1.9999 | 1.9994 to 1.9997 | 1.9998 to 1.9999 | met on the schematic |
 | amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9964 to 2.0032 |  |  | met on the schematic |
-| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.81 to 89.09 | 78.492 to 90.109 | 74.627 to 88.399 | met on the schematic |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.825 to 89.088 | 78.759 to 90.915 | 74.243 to 88.878 | met on the schematic |
 | sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 79.096 to 84.393 | 78.691 to 84.006 | 79.56 to 84.82 | met on the schematic |
 | refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 73.247 to 103.05 | 76.697 to 104.99 | 70.194 to 100.4 | met on the schematic |
 | enob | model_enob.enob_bits | >= 7.3 bit |  |  |  | not built |
@@ -49,8 +49,8 @@ The figures below come from one run of `signoff run signoff/adc.toml`, made by `
 | flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  | not built |
 | wakeup_start | wakeup.first_sample_us | >= 1.75 and <= 2.15 us | 2.1232 | 2.1235 | 2.1231 | met on the schematic |
 | wakeup_fast_start | wakeup_fast.first_sample_us | >= 0.75 and <= 1.15 us | 1.1232 | 1.1235 | 1.1231 | met on the schematic |
-| comp_decision | comp_check.decision_ns | <= 20 ns | 0.601 to 0.705 | 0.535 to 0.669 | 0.717 to 0.807 | met on the schematic |
-| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | 0.238 | 0.182 | 0.305 | met on the schematic |
+| comp_decision | comp_check.decision_ns | <= 20 ns | 0.601 to 0.705 | 0.642 to 0.76 | 0.629 to 0.729 | met on the schematic |
+| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | 0.238 | 0.182 | 0.31 | met on the schematic |
 | comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.481 | 0.415 | 0.521 | unmet on the schematic |
 | lvlup_delay | shifters.lvlup_delay_ns | <= 15 ns | 2.1252 | 2.5488 | 1.8859 | met on the schematic |
 | lvldn_delay | shifters.lvldn_delay_ns | <= 10 ns | 1.1172 | 1.4246 | 0.97846 | met on the schematic |
@@ -62,23 +62,23 @@ The figures below come from one run of `signoff run signoff/adc.toml`, made by `
 
 | bench | run time at tt (s), one ngspice thread |
 |---|---|
-| amp_gain | 14 |
-| amp_loop | 2 |
+| amp_gain | 15 |
+| amp_loop | 1 |
 | bias_startup | 2 |
-| comp_check | 250 |
-| conversion | 207 |
-| function | 533 |
-| refbuf_loop | 16 |
-| sha_loop | 60 |
+| comp_check | 229 |
+| conversion | 220 |
+| function | 519 |
+| refbuf_loop | 12 |
+| sha_loop | 46 |
 | shifters | 2 |
-| wakeup | 72 |
-| wakeup_fast | 73 |
+| wakeup | 85 |
+| wakeup_fast | 75 |
 
 The run times are wall-clock seconds from a deck to its last log in the same run, each run being one single-threaded ngspice on its own core, so they stand for the CPU time of the bench at tt (the 30 mismatch samples of `amp_gain` are not included).
 
 Note these limits of the figures:
 - The control logic runs in d_cosim and draws no current, so `active_mw` and `supply_ua` count the analog part and the level shifters only.
-- The amplify configuration of `amp_loop` reads 88 to 90 degrees, probably too high, because the resistance of S6 and S7 makes its feedback factor depend on frequency, which the loop-gain method assumes it does not.
+- The amplify configuration of `amp_loop` reads 89 to 91 degrees, probably too high, because the resistance of S6 and S7 makes its feedback factor depend on frequency, which the loop-gain method assumes it does not.
 - The block benches drive their blocks from bench sources in place of the neighbouring blocks, and `sha_loop` and `comp_check` drive switch lines and their complements through controlled sources with the pulse edges of the bench.
 
 ## Running it
