@@ -36,7 +36,7 @@ vp_hld p_hld 0 pwl(0n {vdd} 2000n {vdd} 2002n 0 2252n 0 2254n {vdd} 3000n {vdd} 
 vp_hld_b p_hld_b 0 pwl(0n 0 2000n 0 2002n {vdd} 2252n {vdd} 2254n 0 3000n 0 3002n {vdd} 3252n {vdd} 3254n 0 4000n 0 4002n {vdd} 4252n {vdd} 4254n 0 5000n 0 5002n {vdd} 5252n {vdd} 5254n 0 6000n 0 6002n {vdd} 6252n {vdd} 6254n 0 7000n 0 7002n {vdd} 7252n {vdd} 7254n 0 8210n 0 8212n {vdd})
 
 * device under test
-xdut avdd 0 vcm vsh vxh vxl res ibias pd pd_b p_rst p_rst_b p_top p_top_b p_refhi p_refhi_b p_reflo p_reflo_b p_amp p_amp_b amp
+xdut avdd 0 vcm vsh vxh vxl res res ibias pd pd_b p_rst p_rst_b p_top p_top_b p_refhi p_refhi_b p_reflo p_reflo_b p_amp p_amp_b amp
 
 * next stage, sampling capacitor of the S/H with its switches
 xs2rn res p_smpres bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

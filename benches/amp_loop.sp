@@ -24,7 +24,7 @@ xspare ib_spare ib_spare 0 0 sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * reset
 vac1 vcm1 vcm_f dc 0 ac 1
-xdut1 avdd 0 vcm1 vsh vxh vxl res1 ibias1 off on on off on off off on on off off on amp
+xdut1 avdd 0 vcm1 vsh vxh vxl res1 res1 ibias1 off on on off on off off on on off off on amp
 xs2rn1 res1 off bcs1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2rp1 res1 on bcs1 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs3n1 vsh off bcs1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -35,7 +35,7 @@ rbcs1 bcs1 vcm_src 1g
 
 * amplify
 vac2 vcm2 vcm_f dc 0 ac 1
-xdut2 avdd 0 vcm2 vsh vxh vxl res2 ibias2 off on off on on off off on off on on off amp
+xdut2 avdd 0 vcm2 vsh vxh vxl res2 res2 ibias2 off on off on on off off on off on on off amp
 xs2rn2 res2 off bcs2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2rp2 res2 on bcs2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs3n2 vsh off bcs2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -48,7 +48,7 @@ rbcs2 bcs2 vcm_src 1g
 
 * hold with Cs
 vac3 vcm3 vcm_f dc 0 ac 1
-xdut3 avdd 0 vcm3 vsh vxh vxl res3 ibias3 off on off on off on off on off on off on amp
+xdut3 avdd 0 vcm3 vsh vxh vxl res3 res3 ibias3 off on off on off on off on off on off on amp
 xs2rn3 res3 on bcs3 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2rp3 res3 off bcs3 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs3n3 vsh off bcs3 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -60,7 +60,7 @@ lop3 res3 xdut3.x 1g
 
 * hold without Cs
 vac4 vcm4 vcm_f dc 0 ac 1
-xdut4 avdd 0 vcm4 vsh vxh vxl res4 ibias4 off on off on off on off on off on off on amp
+xdut4 avdd 0 vcm4 vsh vxh vxl res4 res4 ibias4 off on off on off on off on off on off on amp
 xs2rn4 res4 off bcs4 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2rp4 res4 on bcs4 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs3n4 vsh off bcs4 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

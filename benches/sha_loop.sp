@@ -57,7 +57,7 @@ erefb p_ref_b 0 uwide 0 {vdd}
 eref p_ref 0 avdd p_ref_b 1
 
 * device under test with the comparator on B
-xdut avdd_sha 0 vin res vcm out b ib_sha pd pd_b p_trk p_trk_b p_smpin p_smpin_b p_smpres p_smpres_b p_hld p_hld_b sha
+xdut avdd_sha 0 vin res vcm out out b ib_sha pd pd_b p_trk p_trk_b p_smpin p_smpin_b p_smpres p_smpres_b p_hld p_hld_b sha
 vlat lat 0 0
 vlatb latb 0 {vdd}
 xcomp avdd 0 b vcm ib_comp pd pd_b lat latb d comp

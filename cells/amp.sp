@@ -1,5 +1,5 @@
 * amp: gain-of-minus-2 amplifier (G2A)
-.subckt amp AVDD VSS VCM VSH VXH VXL RES IBIAS PD PD_B P_RST P_RST_B P_TOP P_TOP_B P_REFHI P_REFHI_B P_REFLO P_REFLO_B P_AMP P_AMP_B
+.subckt amp AVDD VSS VCM VSH VXH VXL OUT RES IBIAS PD PD_B P_RST P_RST_B P_TOP P_TOP_B P_REFHI P_REFHI_B P_REFLO P_REFLO_B P_AMP P_AMP_B
 
 * terminate the reference current
 xmb0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ gm/ID 12 at L=1u, 1 uA/um, 5 uA
@@ -21,9 +21,9 @@ xm2 f2 x tail VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.6
 xmp1 f1 vbp AVDD AVDD sg13_hv_pmos w=76.8u l=0.6u ng=1 as=26.112p ad=26.112p ps=154.28u pd=154.28u $ gm/ID 11 at L=0.6u: gm/gds 266, 40 uA sets the slew for the 1 pF kick
 xmp2 f2 vbp AVDD AVDD sg13_hv_pmos w=76.8u l=0.6u ng=1 as=26.112p ad=26.112p ps=154.28u pd=154.28u $ matches xmp1
 xmpc1 n1 vbpc f1 AVDD sg13_hv_pmos w=24u l=0.6u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ gm/ID 12 at L=0.6u: gm/gds 280, 10 uA
-xmpc2 RES gbp f2 AVDD sg13_hv_pmos w=24u l=0.6u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ matches xmpc1, gate from the booster
+xmpc2 OUT gbp f2 AVDD sg13_hv_pmos w=24u l=0.6u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ matches xmpc1, gate from the booster
 xmnc1 n1 vbnc s1 VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ gm/ID 13 at L=1u: fast gate for the booster, 10 uA
-xmnc2 RES gbn s2 VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ matches xmnc1, gate from the booster
+xmnc2 OUT gbn s2 VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ matches xmnc1, gate from the booster
 xmns1 s1 n1 VSS VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ gm/ID 13 at L=1u: mirror pole near 170 MHz, 10 uA
 xmns2 s2 n1 VSS VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ matches xmns1
 
@@ -55,6 +55,8 @@ xs4n RES P_RST x VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xs4p RES P_RST_B x AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reset, low resistance keeps the reset loop stable, PMOS half
 xs7n top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate, equal channel charge halves cancel, NMOS half
 xs7p top P_TOP_B x AVDD sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ top plate, equal channel charge halves cancel, PMOS half
+xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ dummy of the NMOS half, half width takes back its X share
+xs7dp x P_TOP x AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ dummy of the PMOS half, half width takes back its X share
 xs5hn far P_REFHI VXH VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXH, NMOS half
 xs5hp far P_REFHI_B VXH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ far plate to VXH, PMOS half
 xs5ln far P_REFLO VXL VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXL, NMOS half

@@ -1,5 +1,5 @@
 * reference buffer for VXL
-.subckt refbuf_lo AVDD VSS INP OUT IBIAS PD PD_B
+.subckt refbuf_lo AVDD VSS INP OUT FB IBIAS PD PD_B
 
 * terminate the bias current and make the PMOS bias line
 xmb IBIAS IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 10 at L=2u, 0.8 uA/um, 5 uA
@@ -14,7 +14,7 @@ xmt4 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 
 * input pair, OUT fed back to the minus input
 xmi_p d2 INP tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ gm/ID 6 at L=1u, 1.4 uA/um, 10 uA: low gm sets GBW with a small Cc
-xmi_n d1 OUT tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as mi_p
+xmi_n d1 FB tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as mi_p
 
 * mirror load
 xml_1a d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units: gm/ID 8 at L=1u, 2.5 uA/um, 10 uA

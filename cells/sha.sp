@@ -1,5 +1,5 @@
 * flip-around sample-and-hold
-.subckt sha AVDD VSS VIN RES VCM OUT B IBIAS PD PD_B P_TRK P_TRK_B P_SMPIN P_SMPIN_B P_SMPRES P_SMPRES_B P_HLD P_HLD_B
+.subckt sha AVDD VSS VIN RES VCM OUT FB B IBIAS PD PD_B P_TRK P_TRK_B P_SMPIN P_SMPIN_B P_SMPRES P_SMPRES_B P_HLD P_HLD_B
 
 * bias input diode and half-unit mirrors
 xmb0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 14 at L=1u: 0.57 uA/um, 5 uA
@@ -72,11 +72,11 @@ xcs1 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 xcs2 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 
 * output compensation
-xcc OUT VSS cap_cmim w=16u l=16u $ 0.38 pF keeps 60 deg with the amp load open
+xcc FB VSS cap_cmim w=16u l=16u $ 0.38 pF keeps 60 deg with the amp load open
 
 * S1 top-plate switch
-xs1n T P_TRK OUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron x Cs stays clear of the track loop UGF
-xs1p T P_TRK_B OUT AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ sized to cancel the NMOS charge at VCM
+xs1n T P_TRK FB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron x Cs stays clear of the track loop UGF
+xs1p T P_TRK_B FB AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ sized to cancel the NMOS charge at VCM
 
 * S2i input switch
 xs2in B P_SMPIN VIN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 kOhm mid-rail with the PMOS
@@ -87,11 +87,11 @@ xs2rn B P_SMPRES RES VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.6
 xs2rp B P_SMPRES_B RES AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
 
 * S3 hold switch
-xs3n B P_HLD OUT VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps its pole far out of the hold loop
-xs3p B P_HLD_B OUT AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
+xs3n B P_HLD FB VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeps its pole far out of the hold loop
+xs3p B P_HLD_B FB AVDD sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ covers the top of the range
 
 * wire loads
-cw_out OUT VSS 30f $ wire load estimate
+cw_out FB VSS 30f $ wire load estimate
 cw_b B VSS 20f $ wire load estimate
 cw_t T VSS 5f $ wire load estimate
 .ends sha

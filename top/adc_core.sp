@@ -18,12 +18,12 @@ xup_pd     L_PD     PD       PD_B       DVDD AVDD VSS lvlup
 * bias and references
 xbias   AVDD VSS PD PD_B IB_SHA IB_AMP IB_COMP IB_RLO IB_RHI bias
 xladder AVDD VSS REFH REFL PD PD_B TAPL VCM TAPH ladder
-xreflo  AVDD VSS TAPL VXL IB_RLO PD PD_B refbuf_lo
-xrefhi  AVDD VSS TAPH VXH IB_RHI PD PD_B refbuf_hi
+xreflo  AVDD VSS TAPL VXL VXL IB_RLO PD PD_B refbuf_lo
+xrefhi  AVDD VSS TAPH VXH VXH IB_RHI PD PD_B refbuf_hi
 
 * residue loop
-xsha  AVDD VSS VIN RES VCM VSH B IB_SHA PD PD_B P_TRK P_TRK_B P_SMPIN P_SMPIN_B P_SMPRES P_SMPRES_B P_HLD P_HLD_B sha
-xamp  AVDD VSS VCM VSH VXH VXL RES IB_AMP PD PD_B P_RST P_RST_B P_TOP P_TOP_B P_REFHI P_REFHI_B P_REFLO P_REFLO_B
+xsha  AVDD VSS VIN RES VCM VSH VSH B IB_SHA PD PD_B P_TRK P_TRK_B P_SMPIN P_SMPIN_B P_SMPRES P_SMPRES_B P_HLD P_HLD_B sha
+xamp  AVDD VSS VCM VSH VXH VXL RES RES IB_AMP PD PD_B P_RST P_RST_B P_TOP P_TOP_B P_REFHI P_REFHI_B P_REFLO P_REFLO_B
 + P_AMP P_AMP_B amp
 xcomp AVDD VSS B VCM IB_COMP PD PD_B P_LATCH P_LATCH_B D comp
 xdn_d D DEC DVDD VSS lvldn
