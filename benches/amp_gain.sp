@@ -2,6 +2,10 @@
 
 .option method=gear reltol=1e-4
 
+* cells that the amplifier's own configuration does not list
+.include ../cells/bias.sp
+.include ../cells/lvlup.sp
+
 * supplies and references
 vavdd avdd 0 {vdd}
 vvcm vcm_src 0 1.5
