@@ -6,7 +6,7 @@ xmb0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u p
 
 * derive the PMOS and cascode bias lines
 xmb1 vbp IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ copy of xmb0, 5 uA
-xmpb1 vbp vbp AVDD AVDD sg13_hv_pmos w=9.6u l=0.6u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u $ one eighth of the top source, 5 uA
+xmpb1 vbp vbp AVDD AVDD sg13_hv_pmos w=9.6u l=0.6u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u $ one twelfth of the top source, 5 uA
 xmb2 vbpc IBIAS VSS VSS sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ copy of xmb0, 5 uA
 xmpbc vbpc vbpc AVDD AVDD sg13_hv_pmos w=1.2u l=0.6u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ narrow diode leaves about 0.2 V across the top source
 xmpb3 vbnc vbp AVDD AVDD sg13_hv_pmos w=9.6u l=0.6u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u $ copy of xmpb1, 5 uA
@@ -18,14 +18,14 @@ xm1 f1 VCM tail VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50
 xm2 f2 x tail VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ matches xm1
 
 * folded cascode
-xmp1 f1 vbp AVDD AVDD sg13_hv_pmos w=76.8u l=0.6u ng=1 as=26.112p ad=26.112p ps=154.28u pd=154.28u $ gm/ID 11 at L=0.6u: gm/gds 266, 40 uA sets the slew for the 1 pF kick
-xmp2 f2 vbp AVDD AVDD sg13_hv_pmos w=76.8u l=0.6u ng=1 as=26.112p ad=26.112p ps=154.28u pd=154.28u $ matches xmp1
-xmpc1 n1 vbpc f1 AVDD sg13_hv_pmos w=24u l=0.6u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ gm/ID 12 at L=0.6u: gm/gds 280, 10 uA
-xmpc2 OUT gbp f2 AVDD sg13_hv_pmos w=24u l=0.6u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u $ matches xmpc1, gate from the booster
-xmnc1 n1 vbnc s1 VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ gm/ID 13 at L=1u: fast gate for the booster, 10 uA
-xmnc2 OUT gbn s2 VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ matches xmnc1, gate from the booster
-xmns1 s1 n1 VSS VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ gm/ID 13 at L=1u: mirror pole near 170 MHz, 10 uA
-xmns2 s2 n1 VSS VSS sg13_hv_nmos w=13.4u l=1u ng=1 as=4.556p ad=4.556p ps=27.48u pd=27.48u $ matches xmns1
+xmp1 f1 vbp AVDD AVDD sg13_hv_pmos w=115.2u l=0.6u ng=1 as=39.168p ad=39.168p ps=231.08u pd=231.08u $ gm/ID 11 at L=0.6u: gm/gds 266, 60 uA slews RES back after the Cs kick at ss
+xmp2 f2 vbp AVDD AVDD sg13_hv_pmos w=115.2u l=0.6u ng=1 as=39.168p ad=39.168p ps=231.08u pd=231.08u $ matches xmp1
+xmpc1 n1 vbpc f1 AVDD sg13_hv_pmos w=72u l=0.6u ng=1 as=24.48p ad=24.48p ps=144.68u pd=144.68u $ gm/ID 12 at L=0.6u: gm/gds 282, 30 uA
+xmpc2 OUT gbp f2 AVDD sg13_hv_pmos w=72u l=0.6u ng=1 as=24.48p ad=24.48p ps=144.68u pd=144.68u $ matches xmpc1, gate from the booster
+xmnc1 n1 vbnc s1 VSS sg13_hv_nmos w=40.2u l=1u ng=1 as=13.668p ad=13.668p ps=81.08u pd=81.08u $ gm/ID 13 at L=1u: gm/gds 93, 30 uA
+xmnc2 OUT gbn s2 VSS sg13_hv_nmos w=40.2u l=1u ng=1 as=13.668p ad=13.668p ps=81.08u pd=81.08u $ matches xmnc1, gate from the booster
+xmns1 s1 n1 VSS VSS sg13_hv_nmos w=40.2u l=1u ng=1 as=13.668p ad=13.668p ps=81.08u pd=81.08u $ gm/ID 13 at L=1u: 30 uA, carries the whole 60 uA when the pair steers
+xmns2 s2 n1 VSS VSS sg13_hv_nmos w=40.2u l=1u ng=1 as=13.668p ad=13.668p ps=81.08u pd=81.08u $ matches xmns1
 
 * boost the NMOS output cascode, PMOS input at the 0.2 V sink drains
 xbnt bnt vbp AVDD AVDD sg13_hv_pmos w=9.6u l=0.6u ng=1 as=3.264p ad=3.264p ps=19.88u pd=19.88u $ copy of xmpb1, 5 uA
@@ -53,9 +53,9 @@ xmpd7 gbp PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * switches
 xs4n RES P_RST x VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset, low resistance keeps the reset loop stable, NMOS half
 xs4p RES P_RST_B x AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reset, low resistance keeps the reset loop stable, PMOS half
-xs7n top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate, equal channel charge halves cancel, NMOS half
-xs7p top P_TOP_B x AVDD sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ top plate, equal channel charge halves cancel, PMOS half
-xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ dummy of the NMOS half, half width takes back its X share
+xs7n top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate, NMOS half; small, since its dummy cancels its charge
+xs7p top P_TOP_B x AVDD sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ top plate, PMOS half
+xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.48u l=0.45u ng=1 as=0.1632p ad=0.1632p ps=1.64u pd=1.64u $ dummy of the NMOS half, just under half width: centres the hold step of every corner
 xs7dp x P_TOP x AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ dummy of the PMOS half, half width takes back its X share
 xs5hn far P_REFHI VXH VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXH, NMOS half
 xs5hp far P_REFHI_B VXH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ far plate to VXH, PMOS half
