@@ -36,7 +36,7 @@ let worst = 0
 * find the last time each output is outside 2 percent
 foreach out sha amp comp rlo rhi
   let iout = i(vm_$out)
-  meas tran ifinal find iout at=9.9u
+  meas tran ifinal find iout at=9.9u > /dev/null
   let outside = abs(iout - ifinal) gt 0.02*abs(ifinal)
   let tlast = vecmax(outside*time) - 5u
   let ua = ifinal*1e6
@@ -47,8 +47,8 @@ foreach out sha amp comp rlo rhi
 end
 
 * report supply current on and off
-meas tran iavdd_on avg i(vavdd) from=9u to=9.9u
-meas tran iavdd_pd avg i(vavdd) from=4u to=4.9u
+meas tran iavdd_on avg i(vavdd) from=9u to=9.9u > /dev/null
+meas tran iavdd_pd avg i(vavdd) from=4u to=4.9u > /dev/null
 
 let settle = worst*1e6
 echo "settle_us = $&settle"

@@ -17,14 +17,14 @@ save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7)
 run
 
 * power over the middle conversion, from every supply and reference pin
-meas tran i_avdd avg i(vavdd) from=11.125u to=19.125u
-meas tran i_dvdd avg i(vdvdd) from=11.125u to=19.125u
-meas tran i_refh avg i(vrefh) from=11.125u to=19.125u
-meas tran i_refl avg i(vrefl) from=11.125u to=19.125u
-meas tran v_avdd avg v(avdd) from=11.125u to=19.125u
-meas tran v_dvdd avg v(dvdd) from=11.125u to=19.125u
-meas tran v_refh avg v(refh_src) from=11.125u to=19.125u
-meas tran v_refl avg v(refl_src) from=11.125u to=19.125u
+meas tran i_avdd avg i(vavdd) from=11.125u to=19.125u > /dev/null
+meas tran i_dvdd avg i(vdvdd) from=11.125u to=19.125u > /dev/null
+meas tran i_refh avg i(vrefh) from=11.125u to=19.125u > /dev/null
+meas tran i_refl avg i(vrefl) from=11.125u to=19.125u > /dev/null
+meas tran v_avdd avg v(avdd) from=11.125u to=19.125u > /dev/null
+meas tran v_dvdd avg v(dvdd) from=11.125u to=19.125u > /dev/null
+meas tran v_refh avg v(refh_src) from=11.125u to=19.125u > /dev/null
+meas tran v_refl avg v(refl_src) from=11.125u to=19.125u > /dev/null
 let active = -1000*(v_avdd*i_avdd + v_dvdd*i_dvdd + v_refh*i_refh + v_refl*i_refl)
 echo "active_mw = $&active"
 

@@ -16,16 +16,16 @@ vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 .control
 save i(vavdd) i(vdvdd) i(vrefh) i(vrefl) i(vin)
 run
-meas tran avdd_stopped avg i(vavdd) from=12u to=20u
-meas tran dvdd_stopped avg i(vdvdd) from=12u to=20u
-meas tran refh_stopped avg i(vrefh) from=12u to=20u
-meas tran refl_stopped avg i(vrefl) from=12u to=20u
-meas tran vin_stopped avg i(vin) from=12u to=20u
-meas tran avdd_running avg i(vavdd) from=25u to=33u
-meas tran dvdd_running avg i(vdvdd) from=25u to=33u
-meas tran refh_running avg i(vrefh) from=25u to=33u
-meas tran refl_running avg i(vrefl) from=25u to=33u
-meas tran vin_running avg i(vin) from=25u to=33u
+meas tran avdd_stopped avg i(vavdd) from=12u to=20u > /dev/null
+meas tran dvdd_stopped avg i(vdvdd) from=12u to=20u > /dev/null
+meas tran refh_stopped avg i(vrefh) from=12u to=20u > /dev/null
+meas tran refl_stopped avg i(vrefl) from=12u to=20u > /dev/null
+meas tran vin_stopped avg i(vin) from=12u to=20u > /dev/null
+meas tran avdd_running avg i(vavdd) from=25u to=33u > /dev/null
+meas tran dvdd_running avg i(vdvdd) from=25u to=33u > /dev/null
+meas tran refh_running avg i(vrefh) from=25u to=33u > /dev/null
+meas tran refl_running avg i(vrefl) from=25u to=33u > /dev/null
+meas tran vin_running avg i(vin) from=25u to=33u > /dev/null
 let stopped = 1e6*(abs(avdd_stopped) + abs(dvdd_stopped) + abs(refh_stopped) + abs(refl_stopped) + abs(vin_stopped))
 let running = 1e6*(abs(avdd_running) + abs(dvdd_running) + abs(refh_running) + abs(refl_running) + abs(vin_running))
 echo "supply_ua = $&stopped"

@@ -28,18 +28,18 @@ let ah = v(avdd)[0]/2
 let dh = v(dvdd)[0]/2
 
 * measure every edge
-meas tran up_out_r trig v(in_up) val=$&dh rise=1 targ v(out) val=$&ah rise=1
-meas tran up_out_f trig v(in_up) val=$&dh fall=1 targ v(out) val=$&ah fall=1
-meas tran up_outb_f trig v(in_up) val=$&dh rise=1 targ v(out_b) val=$&ah fall=1
-meas tran up_outb_r trig v(in_up) val=$&dh fall=1 targ v(out_b) val=$&ah rise=1
-meas tran dn_r trig v(in_dn) val=$&ah rise=1 targ v(d_out) val=$&dh rise=1
-meas tran dn_f trig v(in_dn) val=$&ah fall=1 targ v(d_out) val=$&dh fall=1
+meas tran up_out_r trig v(in_up) val=$&dh rise=1 targ v(out) val=$&ah rise=1 > /dev/null
+meas tran up_out_f trig v(in_up) val=$&dh fall=1 targ v(out) val=$&ah fall=1 > /dev/null
+meas tran up_outb_f trig v(in_up) val=$&dh rise=1 targ v(out_b) val=$&ah fall=1 > /dev/null
+meas tran up_outb_r trig v(in_up) val=$&dh fall=1 targ v(out_b) val=$&ah rise=1 > /dev/null
+meas tran dn_r trig v(in_dn) val=$&ah rise=1 targ v(d_out) val=$&dh rise=1 > /dev/null
+meas tran dn_f trig v(in_dn) val=$&ah fall=1 targ v(d_out) val=$&dh fall=1 > /dev/null
 
 * take static supply current with the inputs high and low
-meas tran ia_hi avg i(vavdd) from=100n to=115n
-meas tran id_hi avg i(vdvdd) from=100n to=115n
-meas tran ia_lo avg i(vavdd) from=200n to=215n
-meas tran id_lo avg i(vdvdd) from=200n to=215n
+meas tran ia_hi avg i(vavdd) from=100n to=115n > /dev/null
+meas tran id_hi avg i(vdvdd) from=100n to=115n > /dev/null
+meas tran ia_lo avg i(vavdd) from=200n to=215n > /dev/null
+meas tran id_lo avg i(vdvdd) from=200n to=215n > /dev/null
 
 * take the worst edge and the worst state
 let up = vector(4)
@@ -58,6 +58,6 @@ let st[1] = abs(ia_lo) + abs(id_lo)
 let static = vecmax(st)*1e9
 echo "lvlup_delay_ns = $&lvlup"
 echo "lvldn_delay_ns = $&lvldn"
-echo "shifter_static_na = $&static"
+echo "static current of both shifters: $&static nA"
 .endc
 .end
