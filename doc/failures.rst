@@ -51,7 +51,27 @@ The hold step was -3.5 mV, because the S/H capacitor Cs, precharged to the held 
 Amplifier hold step from S7
 ---------------------------
 
-With S7 at 2u/4u its own charge injection moved R by +1.8 mV after F3. Resizing S7 to 1u/2.5u cancels the NMOS and PMOS charges at tt (-0.05 mV), but the cancellation does not hold at ss and ff, where the hold step misses its 0.3 mV budget. This is still open.
+With S7 at 2u/4u its own charge injection moved R by +1.8 mV after F3. Resizing S7 to 1u/2.5u cancelled the NMOS and PMOS charges at tt (-0.05 mV), but the cancellation did not hold at ss (-1.77 mV) and ff (+0.44 mV). With the switch lines driven through ``lvlup`` (``amp_gain``, commit "Drive amp_gain through the shifters"), three attempts closed the 0.3 mV budget, each run at tt, ss and ff with ``signoff sim signoff/adc.toml amp_gain``:
+
+1. Dummy switches of each half of S7 on X, of half width and driven by the opposite phase. The hold step became -0.14 mV at tt and -0.17 mV at ff, but -1.62 mV at ss. The ss error was not S7's charge. At a 0.5 V residue the S/H capacitor, connected to RES through S2r at R0, kicks RES up by about 0.9 V, and the OTA (40 uA fold sources, 3.7 uA of bias at ss) was still settling at F0.
+2. Fold sources raised from 40 uA to 60 uA and the output branches from 10 uA to 30 uA, with every device scaled at its current density, so the OTA slews the kick at about 44 uA at ss. The worst step became -0.14 mV at tt, -0.32 mV at ss (2.5 V residue) and -0.17 mV at ff. About -0.1 mV of every step was the same at every bit and corner.
+3. The NMOS dummy of S7 narrowed from 0.5 um to 0.48 um to centre that signal-independent part. The worst step is +0.24 mV at tt, -0.21 to +0.22 mV at ss and +0.27 mV at ff. The active power rose from 1.256 mW to 1.406 mW at tt.
+
+Amplifier offset from S4
+------------------------
+
+The new ``amp_offset`` bench (half of RES - VCM 200 ns into amplify, with the held sample equal to VX) read 0.42 mV at tt and 0.88 mV at ff against 0.7 mV. In reset the OTA offset was only -0.37 mV at ff, but RES moved 2.1 mV when S4 opened at R2, because the two halves of the S4 transmission gate cancel at no corner. Half-width dummies of each half on X overcompensated (-0.55 mV at tt, -0.82 mV at ff), because the OTA output takes more than half of the channel charge. Dummies of 0.45 times the S4 halves give +0.05 mV at tt, -0.17 mV at ss and +0.21 mV at ff.
+
+Amplifier offset with mismatch
+------------------------------
+
+Over 30 seeds at tt the offset referred to the input has a sigma of 2.28 mV, so the 3-sigma figure is 7.3 mV against the 2 mV of the ``amp_offset_3sigma`` row. The row is still unmet after three attempts, each a 30-seed run of ``amp_offset`` with the same seeds:
+
+1. Input pair at four times the area (50u/2u). The sigma fell only to 2.20 mV, so the pair is not the main contributor.
+2. Fold sources (230u/1.2u), output sinks (80u/2u) and input pair all at four times the area. The sigma fell to 0.95 mV (3-sigma figure 2.94 mV), but the larger fold nodes slowed the recovery from the S/H kick, and the hold step reached +0.33 mV at tt, +0.32 mV at ss and +0.48 mV at ff.
+3. The same sizes with the S7 NMOS dummy re-centred at 0.51 um and 0.52 um. The hold step at ss stayed at -0.37 mV and -0.44 mV for a 2.5 V residue, where the PMOS cascode has 0.5 V of headroom at AVDD 3.0 V.
+
+The fold sources and sinks carry twice and 1.2 times the input pair's transconductance, so their threshold mismatch dominates. Meeting 2 mV needs about ten times their present area, which puts several picofarads on the fold nodes. The amplifier therefore keeps the sizes of the third hold-step attempt, with which every other row is met, and the row stands in ``signoff/pending`` with its best figure. Offset cancellation, for example an output offset storage phase, would be the remedy.
 
 Amplifier phase margin in hold without Cs
 -----------------------------------------
