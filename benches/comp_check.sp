@@ -3,7 +3,7 @@
 
 * supplies and bias
 vavdd avdd 0 {vdd}
-vacomp avdd_comp 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vpd pd 0 0
 vpdb pd_b 0 {vdd}
 xbias avdd 0 pd pd_b ib_sha ib_amp ib_comp ib_rlo ib_rhi bias
@@ -17,50 +17,52 @@ vcm vcm_src 0 1.5
 rcm vcm_src vcm 20k
 xccm vcm 0 cap_cmim w=25.8u l=25.8u
 
-* input through 1 kOhm and a closed transmission gate
-* Steps from -10 mV to +1 mV to -1 mV, then a ramp from -3 mV to +3 mV over 30 cycles.
-vin vin_src 0 pwl(0 1.49 1.5u 1.49 1.51u 1.501 2.5u 1.501 2.51u 1.499 3.5u 1.499 3.51u 1.497 33.5u 1.503)
+* input against VCM, through 1 kOhm and a closed transmission gate
+* vtest sets the level of every decision after the first, which is taken 50 mV low so that each trial of the search starts from a low decision.
+vtest test vcm_src dc 0
+vstep vin_src test pwl(0 -0.05 300n -0.05 310n 0 1.5u 0 1.51u 0.011 2.5u 0.011 2.51u 0.009)
 rin vin_src vin 1k
-vtg tg 0 {vdd}
-vtgb tgb 0 0
-xtgn vin tg inp 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp vin tgb inp avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtgn vin avdd inp 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtgp vin 0 inp avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcb inp 0 cap_cmim w=18.25u l=18.25u
 
-* latch clock, high from F0 to R1 of every bit
-vlat lat_src 0 pulse(0 {vdd} 125n 2n 2n 123n 1u)
-rlat lat_src lat 50
-elatb latb 0 avdd lat 1
+* latch line from F0 to R1 of every bit, through its shifter
+vlat lat_src 0 pulse(0 {dvdd} 125n 1n 1n 124n 1u)
+rlat lat_src lat_in 3k
+xup_latch lat_in lat lat_b dvdd avdd 0 lvlup
 
-xdut avdd_comp 0 inp vcm ib_comp pd pd_b lat latb d comp
+xdut avdd 0 inp vcm ib_comp pd pd_b lat lat_b d comp
 cd d 0 10f
 
-.save v(avdd) v(inp) v(vcm) v(lat) v(d) i(vacomp)
-.tran 0.1n 33.6u
+.save v(avdd) v(inp) v(vcm) v(lat) v(d)
 
 .control
-run
+* decide at -10 mV, +1 mV and -1 mV
+alter vtest dc = -0.01
+tran 0.1n 3.4u
 let ah = v(avdd)[0]/2
-meas tran t_lat_p when v(lat)=$&ah rise=3
-meas tran t_d_p when v(d)=$&ah rise=1 td=2u
-meas tran t_lat_n when v(lat)=$&ah rise=4
-meas tran t_d_n when v(d)=$&ah fall=1 td=3u
+meas tran t_lat_p when v(lat)=$&ah rise=3 > /dev/null
+meas tran t_d_p when v(d)=$&ah rise=1 td=2u > /dev/null
+meas tran t_lat_n when v(lat)=$&ah rise=4 > /dev/null
+meas tran t_d_n when v(d)=$&ah fall=1 td=3u > /dev/null
+if t_d_p < t_lat_p
+  echo "comp_check: no high decision at +1 mV"
+  quit 1
+end
+if t_d_n < t_lat_n
+  echo "comp_check: no low decision at -1 mV"
+  quit 1
+end
 let dec_p = (t_d_p - t_lat_p)*1e9
 let dec_n = (t_d_n - t_lat_n)*1e9
 echo "decision_ns = $&dec_p"
 echo "decision_ns = $&dec_n"
 
-* offset from the ramp, the first high decision on it
-meas tran t_off when v(d)=$&ah rise=1 td=3.5u
-meas tran v_in_off find v(inp) at=t_off
-meas tran v_cm_off find v(vcm) at=t_off
-let offset = (v_in_off - v_cm_off)*1e3
-echo "offset_mv = $&offset"
-
-* kickback in the 30 ns after the +1 mV decision starts
-meas tran v_before find v(inp) at=2.12u
-meas tran v_max max v(inp) from=2.125u to=2.155u
-meas tran v_min min v(inp) from=2.125u to=2.155u
+* take the kickback on B in the 30 ns after the +1 mV decision starts
+meas tran v_before find v(inp) at=2.12u > /dev/null
+let t_end = t_lat_p + 30n
+meas tran v_max max v(inp) from=2.125u to=$&t_end > /dev/null
+meas tran v_min min v(inp) from=2.125u to=$&t_end > /dev/null
 let kick_up = v_max - v_before
 let kick_down = v_before - v_min
 let kick = kick_up
@@ -70,9 +72,41 @@ end
 let kick_mv = kick*1e3
 echo "kickback_mv = $&kick_mv"
 
-* average comparator supply current
-meas tran i_avg avg i(vacomp) from=1u to=3u
-let i_ua = -i_avg*1e6
-echo "supply_ua = $&i_ua"
+* search the threshold, each trial a low decision and one at the test level
+set ah = $&ah
+set lo = -0.02
+set hi = 0.02
+set found_lo = 0
+set found_hi = 0
+repeat 11
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  alter vtest dc = $mid
+  tran 0.1n 1.3u 0 1n
+  meas tran v_d find v(d) at=1.29u > /dev/null
+  let diff = v(inp) - v(vcm)
+  meas tran v_diff find diff at=1.12u > /dev/null
+  if v_d > $ah
+    set hi = $mid
+    set off_hi = $&v_diff
+    set found_hi = 1
+    echo "trial at $mid V: high"
+  else
+    set lo = $mid
+    set off_lo = $&v_diff
+    set found_lo = 1
+    echo "trial at $mid V: low"
+  end
+end
+if $found_lo = 0
+  echo "comp_check: threshold above the search range"
+  quit 1
+end
+if $found_hi = 0
+  echo "comp_check: threshold below the search range"
+  quit 1
+end
+let offset = ($off_lo + $off_hi)/2*1e3
+echo "offset_mv = $&offset"
 .endc
 .end

@@ -1,5 +1,6 @@
 * reference buffer loop and far-plate settling
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 vpd pd 0 0
 vpd_b pd_b 0 {vdd}
 
@@ -14,110 +15,134 @@ xladder avdd 0 refh refl pd pd_b tapl vcm taph ladder
 xbias1 avdd 0 pd pd_b ib_l0 ib_l1 ib_l2 ib_lt0 ib_lt2 bias
 xbias2 avdd 0 pd pd_b ib_h0 ib_h1 ib_h2 ib_ht0 ib_ht2 bias
 
-* loop cases: AC at INP, far plate on through its switch
-vac_l0 inp_l0 tapl dc 0 ac 1
-xl0 avdd 0 inp_l0 out_l0 out_l0 ib_l0 pd pd_b refbuf_lo
-xtgn_l0 out_l0 avdd fp_l0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_l0 out_l0 0 fp_l0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* loop cases: loop broken between OUT and FB, far plate on through its switch
+* The switches are the amplifier's S5 halves; a real load of 0, 0.75 or 1.5 pF sits on OUT.
+xdut_l0 avdd 0 tapl out_l0 fb_l0 ib_l0 pd pd_b refbuf_lo
+vinj_l0 fb_l0 out_l0 dc 0 ac 0
+iinj_l0 0 out_l0 dc 0 ac 0
+xtgn_l0 out_l0 avdd fp_l0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_l0 out_l0 0 fp_l0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_l0 fp_l0 0 cap_cmim w=25.8u l=25.8u
 
-vac_l1 inp_l1 tapl dc 0 ac 1
-xl1 avdd 0 inp_l1 out_l1 out_l1 ib_l1 pd pd_b refbuf_lo
-xtgn_l1 out_l1 avdd fp_l1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_l1 out_l1 0 fp_l1 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_l1 avdd 0 tapl out_l1 fb_l1 ib_l1 pd pd_b refbuf_lo
+vinj_l1 fb_l1 out_l1 dc 0 ac 0
+iinj_l1 0 out_l1 dc 0 ac 0
+xtgn_l1 out_l1 avdd fp_l1 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_l1 out_l1 0 fp_l1 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_l1 fp_l1 0 cap_cmim w=25.8u l=25.8u
 xcl_l1 out_l1 0 cap_cmim w=22.36u l=22.36u
 
-vac_l2 inp_l2 tapl dc 0 ac 1
-xl2 avdd 0 inp_l2 out_l2 out_l2 ib_l2 pd pd_b refbuf_lo
-xtgn_l2 out_l2 avdd fp_l2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_l2 out_l2 0 fp_l2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_l2 avdd 0 tapl out_l2 fb_l2 ib_l2 pd pd_b refbuf_lo
+vinj_l2 fb_l2 out_l2 dc 0 ac 0
+iinj_l2 0 out_l2 dc 0 ac 0
+xtgn_l2 out_l2 avdd fp_l2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_l2 out_l2 0 fp_l2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_l2 fp_l2 0 cap_cmim w=25.8u l=25.8u
 xcl_l2 out_l2 0 cap_cmim w=31.62u l=31.62u
 
-vac_h0 inp_h0 taph dc 0 ac 1
-xh0 avdd 0 inp_h0 out_h0 out_h0 ib_h0 pd pd_b refbuf_hi
-xtgn_h0 out_h0 avdd fp_h0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_h0 out_h0 0 fp_h0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_h0 avdd 0 taph out_h0 fb_h0 ib_h0 pd pd_b refbuf_hi
+vinj_h0 fb_h0 out_h0 dc 0 ac 0
+iinj_h0 0 out_h0 dc 0 ac 0
+xtgn_h0 out_h0 avdd fp_h0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_h0 out_h0 0 fp_h0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_h0 fp_h0 0 cap_cmim w=25.8u l=25.8u
 
-vac_h1 inp_h1 taph dc 0 ac 1
-xh1 avdd 0 inp_h1 out_h1 out_h1 ib_h1 pd pd_b refbuf_hi
-xtgn_h1 out_h1 avdd fp_h1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_h1 out_h1 0 fp_h1 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_h1 avdd 0 taph out_h1 fb_h1 ib_h1 pd pd_b refbuf_hi
+vinj_h1 fb_h1 out_h1 dc 0 ac 0
+iinj_h1 0 out_h1 dc 0 ac 0
+xtgn_h1 out_h1 avdd fp_h1 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_h1 out_h1 0 fp_h1 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_h1 fp_h1 0 cap_cmim w=25.8u l=25.8u
 xcl_h1 out_h1 0 cap_cmim w=22.36u l=22.36u
 
-vac_h2 inp_h2 taph dc 0 ac 1
-xh2 avdd 0 inp_h2 out_h2 out_h2 ib_h2 pd pd_b refbuf_hi
-xtgn_h2 out_h2 avdd fp_h2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_h2 out_h2 0 fp_h2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_h2 avdd 0 taph out_h2 fb_h2 ib_h2 pd pd_b refbuf_hi
+vinj_h2 fb_h2 out_h2 dc 0 ac 0
+iinj_h2 0 out_h2 dc 0 ac 0
+xtgn_h2 out_h2 avdd fp_h2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_h2 out_h2 0 fp_h2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_h2 fp_h2 0 cap_cmim w=25.8u l=25.8u
 xcl_h2 out_h2 0 cap_cmim w=31.62u l=31.62u
 
-* step cases: far plate moved from the opposite level at 1 us
-vref ref 0 pulse(0 {vdd} 1u 2n 2n 1 2)
-vref_b ref_b 0 pulse({vdd} 0 1u 2n 2n 1 2)
-vpre pre 0 pulse({vdd} 0 995n 2n 2n 1 2)
-vpre_b pre_b 0 pulse(0 {vdd} 995n 2n 2n 1 2)
+* step cases: far plate held at the opposite level until R0, then on its buffer from R1
+* The lines come from the logic through 3 kOhm and a shifter each, as p_amp and p_ref do in the macro.
+vl_amp l_amp_src 0 pwl(0 {dvdd} 750n {dvdd} 751n 0)
+vl_ref l_ref_src 0 pwl(0 0 1000n 0 1001n {dvdd})
 vstart_l start_l 0 2.5
 vstart_h start_h 0 0.5
 
-xlt0 avdd 0 tapl out_lt0 out_lt0 ib_lt0 pd pd_b refbuf_lo
-xtgn_lt0 out_lt0 ref fp_lt0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_lt0 out_lt0 ref_b fp_lt0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtgn_lt0_pre start_l pre fp_lt0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_lt0_pre start_l pre_b fp_lt0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_lt0 avdd 0 tapl out_lt0 out_lt0 ib_lt0 pd pd_b refbuf_lo
+ramp_lt0 l_amp_src l_amp_lt0 3k
+xup_amp_lt0 l_amp_lt0 p_amp_lt0 p_amp_b_lt0 dvdd avdd 0 lvlup
+rref_lt0 l_ref_src l_ref_lt0 3k
+xup_ref_lt0 l_ref_lt0 p_ref_lt0 p_ref_b_lt0 dvdd avdd 0 lvlup
+xtgn_lt0 out_lt0 p_ref_lt0 fp_lt0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_lt0 out_lt0 p_ref_b_lt0 fp_lt0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtgn_lt0_pre start_l p_amp_lt0 fp_lt0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_lt0_pre start_l p_amp_b_lt0 fp_lt0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_lt0 fp_lt0 0 cap_cmim w=25.8u l=25.8u
 
-xlt2 avdd 0 tapl out_lt2 out_lt2 ib_lt2 pd pd_b refbuf_lo
-xtgn_lt2 out_lt2 ref fp_lt2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_lt2 out_lt2 ref_b fp_lt2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtgn_lt2_pre start_l pre fp_lt2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_lt2_pre start_l pre_b fp_lt2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_lt2 avdd 0 tapl out_lt2 out_lt2 ib_lt2 pd pd_b refbuf_lo
+ramp_lt2 l_amp_src l_amp_lt2 3k
+xup_amp_lt2 l_amp_lt2 p_amp_lt2 p_amp_b_lt2 dvdd avdd 0 lvlup
+rref_lt2 l_ref_src l_ref_lt2 3k
+xup_ref_lt2 l_ref_lt2 p_ref_lt2 p_ref_b_lt2 dvdd avdd 0 lvlup
+xtgn_lt2 out_lt2 p_ref_lt2 fp_lt2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_lt2 out_lt2 p_ref_b_lt2 fp_lt2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtgn_lt2_pre start_l p_amp_lt2 fp_lt2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_lt2_pre start_l p_amp_b_lt2 fp_lt2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_lt2 fp_lt2 0 cap_cmim w=25.8u l=25.8u
 xcl_lt2 out_lt2 0 cap_cmim w=31.62u l=31.62u
 
-xht0 avdd 0 taph out_ht0 out_ht0 ib_ht0 pd pd_b refbuf_hi
-xtgn_ht0 out_ht0 ref fp_ht0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_ht0 out_ht0 ref_b fp_ht0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtgn_ht0_pre start_h pre fp_ht0 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_ht0_pre start_h pre_b fp_ht0 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_ht0 avdd 0 taph out_ht0 out_ht0 ib_ht0 pd pd_b refbuf_hi
+ramp_ht0 l_amp_src l_amp_ht0 3k
+xup_amp_ht0 l_amp_ht0 p_amp_ht0 p_amp_b_ht0 dvdd avdd 0 lvlup
+rref_ht0 l_ref_src l_ref_ht0 3k
+xup_ref_ht0 l_ref_ht0 p_ref_ht0 p_ref_b_ht0 dvdd avdd 0 lvlup
+xtgn_ht0 out_ht0 p_ref_ht0 fp_ht0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_ht0 out_ht0 p_ref_b_ht0 fp_ht0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtgn_ht0_pre start_h p_amp_ht0 fp_ht0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_ht0_pre start_h p_amp_b_ht0 fp_ht0 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_ht0 fp_ht0 0 cap_cmim w=25.8u l=25.8u
 
-xht2 avdd 0 taph out_ht2 out_ht2 ib_ht2 pd pd_b refbuf_hi
-xtgn_ht2 out_ht2 ref fp_ht2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_ht2 out_ht2 ref_b fp_ht2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtgn_ht2_pre start_h pre fp_ht2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp_ht2_pre start_h pre_b fp_ht2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xdut_ht2 avdd 0 taph out_ht2 out_ht2 ib_ht2 pd pd_b refbuf_hi
+ramp_ht2 l_amp_src l_amp_ht2 3k
+xup_amp_ht2 l_amp_ht2 p_amp_ht2 p_amp_b_ht2 dvdd avdd 0 lvlup
+rref_ht2 l_ref_src l_ref_ht2 3k
+xup_ref_ht2 l_ref_ht2 p_ref_ht2 p_ref_b_ht2 dvdd avdd 0 lvlup
+xtgn_ht2 out_ht2 p_ref_ht2 fp_ht2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_ht2 out_ht2 p_ref_b_ht2 fp_ht2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtgn_ht2_pre start_h p_amp_ht2 fp_ht2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_ht2_pre start_h p_amp_b_ht2 fp_ht2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_ht2 fp_ht2 0 cap_cmim w=25.8u l=25.8u
 xcl_ht2 out_ht2 0 cap_cmim w=31.62u l=31.62u
 
 .option method=gear reltol=1e-4
-.save v(tapl) v(taph) v(out_l0) v(inp_l0) v(out_l1) v(inp_l1) v(out_l2) v(inp_l2) v(out_h0) v(inp_h0) v(out_h1) v(inp_h1) v(out_h2) v(inp_h2) v(fp_lt0) v(fp_lt2) v(fp_ht0) v(fp_ht2)
+.save v(tapl) v(taph) v(out_l0) v(fb_l0) i(vinj_l0) v(out_l1) v(fb_l1) i(vinj_l1) v(out_l2) v(fb_l2) i(vinj_l2) v(out_h0) v(fb_h0) i(vinj_h0) v(out_h1) v(fb_h1) i(vinj_h1) v(out_h2) v(fb_h2) i(vinj_h2) v(fp_lt0) v(fp_lt2) v(fp_ht0) v(fp_ht2)
 
 .control
-echo "refbuf_loop: loop gain of both buffers at 0, 0.75 and 1.5 pF"
-ac dec 40 1k 1g
+* inject into one loop at a time, voltage then current
 foreach n l0 l1 l2 h0 h1 h2
-  let h = v(out_$n)/v(inp_$n)
-  let loop = h/(1 - h)
-  let loopmag = mag(loop)
-  let loopph = cph(loop)*180/pi
-  meas ac fu when loopmag=1 fall=1
-  meas ac phu find loopph at=fu
-  let pm = 180 + phu
-  let fmhz = fu/1e6
-  echo "case $n: unity loop gain at $&fmhz MHz"
-  echo "phase_margin_deg = $&pm"
+  echo "refbuf_loop: loop $n"
+  alter vinj_$n ac = 1
+  alter iinj_$n ac = 0
+  ac dec 40 1k 10g
+  let tv = -v(out_$n)/v(fb_$n)
+  set vplot = $curplot
+  alter vinj_$n ac = 0
+  alter iinj_$n ac = 1
+  ac dec 40 1k 10g
+  let ti = -(1 + i(vinj_$n))/i(vinj_$n)
+  let tv = {$vplot}.tv
+  wrdata loop_{$n}.txt tv ti
+  alter iinj_$n ac = 0
 end
 
-echo "refbuf_loop: far plate 250 ns after the step"
+* take the far plate 250 ns after R1
 tran 0.5n 1.5u
-meas tran vxl find v(tapl) at=1.25u
-meas tran vxh find v(taph) at=1.25u
-meas tran e0 find v(fp_lt0) at=1.25u
-meas tran e2 find v(fp_lt2) at=1.25u
+meas tran vxl find v(tapl) at=1.25u > /dev/null
+meas tran vxh find v(taph) at=1.25u > /dev/null
+meas tran e0 find v(fp_lt0) at=1.25u > /dev/null
+meas tran e2 find v(fp_lt2) at=1.25u > /dev/null
 let err0 = abs(e0 - vxl)*1e3
 let err2 = abs(e2 - vxl)*1e3
 let err = err0
@@ -126,8 +151,8 @@ if err2 > err0
 end
 echo "refbuf_lo: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
 echo "farplate_error_mv = $&err"
-meas tran e0 find v(fp_ht0) at=1.25u
-meas tran e2 find v(fp_ht2) at=1.25u
+meas tran e0 find v(fp_ht0) at=1.25u > /dev/null
+meas tran e2 find v(fp_ht2) at=1.25u > /dev/null
 let err0 = abs(e0 - vxh)*1e3
 let err2 = abs(e2 - vxh)*1e3
 let err = err0

@@ -20,6 +20,8 @@ xmc1 pren vcas casn VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68
 xmc2 prep vcas casp VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/ID 12 at L=0.45u: 3 uA/um, 5 uA
 xmb1 vcas IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
 xmb2 vcas vcas AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/ID 4 at L=2u: VSG 1.1 V puts vcas near AVDD - 1.1 V
+* Decouple vcas, because the latch kick reaches it through the cascode Cgd and the cascode sources follow it onto the input pair.
+xcvcas vcas VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF against about 25 fF on vcas, 100 ns to charge at wake-up
 
 * preamplifier loads, 150 kOhm per side
 xr1a AVDD r1 VSS rppd w=0.5u l=144u b=0 $ 75 kOhm at 260 ohm/sq, gain 11 with 80 uS

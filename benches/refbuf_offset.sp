@@ -1,0 +1,33 @@
+* reference buffer offsets with mismatch
+vavdd avdd 0 {vdd}
+vpd pd 0 0
+vpd_b pd_b 0 {vdd}
+
+* references through 10 Ohm
+vrefh refh_src 0 2.5
+rrefh refh_src refh 10
+vrefl refl_src 0 0.5
+rrefl refl_src refl 10
+xladder avdd 0 refh refl pd pd_b tapl vcm taph ladder
+
+* bias from the real cell
+xbias avdd 0 pd pd_b ib_sha ib_amp ib_comp ib_lo ib_hi bias
+vsha ib_sha 0 0.8
+vamp ib_amp 0 0.8
+vcomp ib_comp 0 0.8
+
+* both buffers in their unity loops at their taps
+xlo avdd 0 tapl vxl vxl ib_lo pd pd_b refbuf_lo
+xhi avdd 0 taph vxh vxh ib_hi pd pd_b refbuf_hi
+
+.option method=gear reltol=1e-4
+
+.control
+op
+let lo = (v(vxl) - v(tapl))*1e3
+let hi = (v(vxh) - v(taph))*1e3
+echo "refbuf_offset: VXL $&v(vxl) V at tap $&v(tapl) V, VXH $&v(vxh) V at tap $&v(taph) V"
+echo "lo_offset_mv = $&lo"
+echo "hi_offset_mv = $&hi"
+.endc
+.end
