@@ -16,7 +16,7 @@ xbias1 avdd 0 pd pd_b ib_l0 ib_l1 ib_l2 ib_lt0 ib_lt2 bias
 xbias2 avdd 0 pd pd_b ib_h0 ib_h1 ib_h2 ib_ht0 ib_ht2 bias
 
 * loop cases: loop broken between OUT and FB, far plate on through its switch
-* The switches are the amplifier's S5 halves; a real load of 0, 0.75 or 1.5 pF sits on OUT.
+* The switches are sized as the amplifier's S5, and a real load of 0, 0.75 or 1.5 pF sits on OUT.
 xdut_l0 avdd 0 tapl out_l0 fb_l0 ib_l0 pd pd_b refbuf_lo
 vinj_l0 fb_l0 out_l0 dc 0 ac 0
 iinj_l0 0 out_l0 dc 0 ac 0

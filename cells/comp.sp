@@ -20,8 +20,8 @@ xm2d casp INN tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u 
 
 * preamplifier cascodes
 * The cascodes keep the latch kick on pren and prep off the Cgd of the large input pair.
-xmc1 pren vcas casn VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u: 0.85 uA/um, 5 uA; gm/gds 90 against 40 at L=0.45u halves the kick through it
-xmc2 prep vcas casp VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u: 0.85 uA/um, 5 uA; gm/gds 90 against 40 at L=0.45u halves the kick through it
+xmc1 pren vcas casn VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u, 5 uA, gm/gds 90 against 40 at L=0.45u to halve the kick through it
+xmc2 prep vcas casp VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u, 5 uA, gm/gds 90 against 40 at L=0.45u to halve the kick through it
 xmb1 vcas IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
 xmb2 vcas vcas AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/ID 4 at L=2u: VSG 1.1 V puts vcas near AVDD - 1.1 V
 * Decouple vcas, because the latch kick reaches it through the cascode Cgd and the cascode sources follow it onto the input pair.
