@@ -65,7 +65,7 @@ The new ``amp_offset`` bench (half of RES - VCM 200 ns into amplify, with the he
 Amplifier offset with mismatch
 ------------------------------
 
-Over 30 seeds at tt the offset referred to the input has a sigma of 2.28 mV, so the 3-sigma figure is 7.3 mV against the 2 mV of the ``amp_offset_3sigma`` row. The row is still unmet after three attempts, each a 30-seed run of ``amp_offset`` with the same seeds:
+Over 30 seeds at tt the offset referred to the input has a sigma of 2.28 mV, so the 3-sigma figure is 7.3 mV against the 2 mV of the ``amp_offset_mismatch`` row. The row is still unmet after three attempts, each a 30-seed run of ``amp_offset`` with the same seeds:
 
 1. Input pair at four times the area (50u/2u). The sigma fell only to 2.20 mV, so the pair is not the main contributor.
 2. Fold sources (230u/1.2u), output sinks (80u/2u) and input pair all at four times the area. The sigma fell to 0.95 mV (3-sigma figure 2.94 mV), but the larger fold nodes slowed the recovery from the S/H kick, and the hold step reached +0.33 mV at tt, +0.32 mV at ss and +0.48 mV at ff.
