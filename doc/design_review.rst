@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, and rows DR9 to DR11 from a second reading of the plan and the specification.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, and rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,33 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - Each OTA holds part of the time without its next stage (the S/H before S6 closes, the amplifier before S2r closes), so a load-compensated OTA may have about 31 degrees of phase margin there while a bench with the load passes.
      - Each OTA is checked in every hold case with the next stage connected and disconnected, and the lowest margin is judged.
      - ``sha_loop`` and ``amp_loop`` print ``phase_margin_deg`` for both cases. The case held for the amplifier (57.3 degrees at ff without Cs), and a second 0.5 pF compensation unit at RES fixed it.
+   * - DR12
+     - high
+     - The loop gain of ``amp_loop``, ``sha_loop`` and ``refbuf_loop`` was derived from a closed-loop response with the feedback factor taken at one frequency, which the switch resistances make fall with frequency.
+     - Each loop is broken with Middlebrook's double injection (a series voltage and a shunt current in two AC runs), and the amplify case is cross-checked with the overshoot of an 8 mV step at each corner.
+     - ``amp_phase_margin``, ``sha_phase_margin`` and ``refbuf_phase_margin`` read from the broken loops through ``measure/loopgain.py``, whose tests (``tests/test_loopgain.py``) check a loop with a known margin and a factor of two in gain. ``amp_loop`` prints the overshoot beside the margins.
+   * - DR13
+     - high
+     - A bench cannot split a node inside a cell that the sign-off supplies, and the extracted ``amp`` takes no internal source, so the loop of DR12 had no place to be broken.
+     - ``amp`` (OUT and RES), ``sha`` (OUT and FB) and both buffers (OUT and FB) bring the OTA output and the feedback side out as two ports, which ``adc_core`` joins.
+     - The loop benches inject between the two ports. The LVS of the drawn ``amp`` in ``signoff/amp.toml`` matches both pins.
+   * - DR14
+     - high
+     - ``amp_gain`` and ``sha_loop`` drove their switch lines from ideal sources, with a 2 ns gap between lines that the macro moves on one edge.
+     - Block benches drive every line from a DVDD-level edge through 3 kOhm and ``lvlup``, and lines that change on one edge share that edge.
+     - ``amp_gain``, ``amp_offset``, ``sha_loop``, ``comp_check``, ``comp_offset`` and the step cases of ``refbuf_loop``. The amplifier hold step got worse at ss with the real edges and was closed with S7 dummies and more slew current (``doc/failures.rst``).
+   * - DR15
+     - high
+     - A configuration of kind analog fails a row whose bench holds a listed cell without a layout, and ``amp_gain`` holds ``bias`` and ``lvlup``.
+     - ``signoff/amp.toml`` lists ``amp`` alone. ``amp_gain`` includes ``cells/bias.sp`` and ``cells/lvlup.sp`` itself, and ``signoff/adc.toml``, which lists them, drops those copies.
+     - ``signoff run signoff/amp.toml`` judges ``amp_gain_extracted`` at tt, ss and ff.
+   * - DR16
+     - high
+     - 0.6 fF from the X group (X and the 2C top plates with S7) to RES lowers the gain by 0.12%, the whole margin at ss.
+     - The X group is routed on its own metal above the plates, clear of RES, the far plate, VSH, VX and the switch lines.
+     - ``layout/check_coupling.py`` bounds each coupling from the X group to those nets at 0.3 fF on the extracted netlist (``make coupling``), and ``amp_gain_extracted`` judges the gain.
+   * - DR17
+     - medium
+     - 30 seeds of ``comp_check`` would cost about two hours of CPU, and its 6 mV ramp was too narrow for a 1.3 mV sigma.
+     - Offsets over seeds use short benches of their own with a range of at least 5 sigma.
+     - ``comp_offset`` (a threshold search over +-20 mV), ``refbuf_offset`` (an operating point) and ``amp_offset`` (one bit of 850 ns), each at 30 seeds in the rows ``comp_offset_mismatch``, ``refbuf_lo_offset_mismatch``, ``refbuf_hi_offset_mismatch`` and ``amp_offset_mismatch``.

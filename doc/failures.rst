@@ -111,7 +111,19 @@ The SR latch of ``comp`` loaded its two latch nodes differently depending on the
 Comparator kickback
 -------------------
 
-The regenerative latch of ``comp`` kicked the preamplifier outputs through the gate-drain capacitance of the large input pair, and B moved by 4.5 mV. A cascoded preamplifier and a smaller latch input pair brought the kickback to 0.48 mV at tt. At ff it is 0.52 mV, just past the 0.5 mV budget.
+The regenerative latch of ``comp`` kicked the preamplifier outputs through the gate-drain capacitance of the large input pair, and B moved by 4.5 mV. A cascoded preamplifier and a smaller latch input pair brought the kickback to 0.48 mV at tt and 0.52 mV at ff, just past the 0.5 mV budget.
+
+With P_LATCH driven through ``lvlup`` the kickback rose to 0.556 mV at tt. The fall of the latch tail pulled the preamplifier outputs down by about 0.4 V, which reached the drains of the input pair through the undecoupled cascode gate line vcas. A 0.2 pF cap_cmim on vcas gave 0.135, 0.103 and 0.175 mV at tt, ss and ff. The resizing for matching (below) raised it to 0.301, 0.243 and 0.469 mV, and cascodes lengthened from 4u/0.45u to 6u/1u, with 0.4 pF on vcas, brought it to 0.13, 0.104 and 0.199 mV. The larger vcas capacitor adds about 180 ns to the comparator's wake-up.
+
+Comparator offset with mismatch
+-------------------------------
+
+The first cut had an offset sigma of 2.2 mV over 30 seeds (3-sigma range -5.9 to 7.3 mV). About 1.5 mV came from the 44 um2 input pair, and the rest from the latch divided by a preamplifier gain of 11. Four 11u/4u fingers a side (176 um2), 240 kOhm loads for a gain of about 19, 4u/0.9u latch inputs and 4u cross-coupled devices bring the sigma to 0.87 mV, and the 3-sigma range to -2.45 to +2.77 mV. The decision time rose from 0.8 ns to 1.2 ns.
+
+Comparator offset read from a ramp
+----------------------------------
+
+``comp_check`` read the offset from a 30 us ramp in 0.2 mV steps at a 0.1 ns time step, which cost 229 s at tt and read 0.18 mV to 0.31 mV, partly from taking the input during the kick. An 11-step threshold search over +-20 mV, each trial preceded by a decision 50 mV low, finds the threshold within 20 uV of VCM in 52 s.
 
 Measures in the netlist of a deck with a control block
 ------------------------------------------------------
