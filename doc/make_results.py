@@ -2,7 +2,8 @@
 # Results table from a sign-off run
 """Print the README's results table from the spec tables and run folders of one sign-off run.
 
-Usage: python3 doc/make_results.py [RUN_FOLDER] (default build/signoff/adc)
+Usage: python3 doc/make_results.py [RUN_FOLDER] [NAME] (default build/signoff/adc and adc), where NAME picks
+signoff/NAME.limits.toml and signoff/NAME.toml for the rows.
 """
 import csv
 import pathlib
@@ -21,12 +22,12 @@ def limits_text(row):
     return " and ".join(parts)
 
 
-def read_rows():
+def read_rows(name):
     """Every [[spec]] row of the configuration and its included limits, in file order."""
     import tomllib
 
     rows = []
-    for path in ("signoff/adc.limits.toml", "signoff/adc.toml"):
+    for path in (f"signoff/{name}.limits.toml", f"signoff/{name}.toml"):
         rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return rows
 
@@ -45,16 +46,17 @@ def main():
     values = run / "spec" / "values.csv"
     if not values.exists():
         sys.exit(f"make_results: {values} is missing")
-    found = {}
+    found, source = {}, {}
     with values.open() as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
+            corner = entry["where"].split()[0].rstrip(",")
             found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+            source.setdefault(entry["row"], set()).add(entry.get("netlist") or "schematic")
     pending = (ROOT / "signoff" / "pending").read_text() if (ROOT / "signoff" / "pending").exists() else ""
 
     print("| row | figure | limit | tt | ss | ff | status |")
     print("|---|---|---|---|---|---|---|")
-    for row in read_rows():
+    for row in read_rows(sys.argv[2] if len(sys.argv) > 2 else "adc"):
         name = row["name"]
         per_corner = found.get(name, {})
         cells = []
@@ -67,12 +69,13 @@ def main():
             else:
                 cells.append(f"{min(numbers):.5g} to {max(numbers):.5g}")
         measured = [value for numbers in per_corner.values() for value in numbers]
+        where = " and ".join(sorted(source.get(name, {"schematic"})))
         if not measured:
             status = "not built"
         elif all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for value in measured):
-            status = "met on the schematic"
+            status = f"met on the {where}"
         else:
-            status = "unmet on the schematic"
+            status = f"unmet on the {where}"
         if row.get("stretch"):
             status += " (stretch)"
         elif re.search(rf"(?m)^\S*:spec:{re.escape(name)}\b", pending) and status.startswith("met"):
