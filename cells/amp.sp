@@ -73,9 +73,4 @@ xcd2 VSS VSS cap_cmim w=18.2u l=18.2u $ dummy
 xcc1 RES VSS cap_cmim w=18.2u l=18.2u $ load compensation, sets the hold crossover
 xcc2 RES VSS cap_cmim w=18.2u l=18.2u $ second unit: 60 deg in hold without Cs at ff
 
-* wire load estimate
-cw_res RES VSS 30f
-cw_x x VSS 10f
-cw_top top VSS 10f
-cw_far far VSS 20f
 .ends amp
