@@ -5,9 +5,26 @@ COSIM := build/cosim
 RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim tables test signoff convert clean
+.PHONY: all cosim layout rules coupling tables test signoff convert clean
 
-all: cosim
+all: cosim layout
+
+# G2A layout from the kit's PCells; KLayout draws each PCell once into build/layout/pcells
+layout: build/layout/amp.gds
+
+build/layout/amp.gds: layout/*.py cells/amp.sp
+	python3 -c "import gdstk" 2>/dev/null || python3 -m pip install -q gdstk
+	python3 layout/amp.py
+
+# own LU.b and wide-line spacing scripts on the drawn amplifier
+rules: layout
+	python3 layout/check_latchup.py build/layout/amp.gds
+	python3 layout/check_wide_spacing.py build/layout/amp.gds
+
+# coupling from the X group to RES, OUT, far, the references and the switch lines, on the extracted amplifier
+coupling: layout
+	signoff extract signoff/amp.toml amp
+	python3 layout/check_coupling.py build/extracted/amp.spice
 
 # Verilator libraries for d_cosim, one folder each because vlnggen writes into the current folder
 cosim: $(COSIM)/wake7/adc_ctrl_cosim.so $(COSIM)/wake3/adc_ctrl_cosim.so
@@ -20,7 +37,7 @@ $(COSIM)/wake%/adc_ctrl_cosim.so: $(RTL)
 tables:
 	python3 tables/make_tables.py
 
-test: cosim
+test: cosim layout rules
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
