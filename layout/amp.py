@@ -198,15 +198,25 @@ class Amp:
             canvas.rect("TopMetal2", min(pad[0], plate[0]) - 1.0, min(pad[1], plate[1]) - 1.0,
                         max(pad[0], plate[0]) + 1.0, max(pad[1], plate[1]) + 1.0)
 
-        # RES: feedback bottom plate on Metal4 under the plates and guards, out north between xcd2 and xcc1
+        # RES: feedback bottom plate on Metal3 under the array, out north between xcd2 and xcc1
         f = self.cap_x["xcfb"]
         gap = self.gaps[4]
         line = y0 + side - 2.5
         riser = y0 + side + 4.0
-        canvas.rect("Metal4", f + side - 4.0, line - 1.0, f + side - 2.0, line + 1.0)
-        canvas.cuts("Metal4", f + side - 4.0, line - 1.0, f + side - 2.0, line + 1.0)
-        canvas.rect("Metal4", f + side - 4.0, line - 0.25, gap + 0.25, line + 0.25)
+        start = f + side - 3.0
+        canvas.rect("Metal4", start - 1.0, line - 1.0, start + 1.0, line + 1.0)
+        canvas.cuts("Metal4", start - 1.0, line - 1.0, start + 1.0, line + 1.0)
+        canvas.rect("Metal3", start - 1.0, line - 1.0, start + 1.0, line + 1.0)
+        canvas.cuts("Metal3", start - 1.0, line - 1.0, start + 1.0, line + 1.0)
+        canvas.rect("Metal3", start, line - 0.25, gap + 0.25, line + 0.25)
+        canvas.stack(gap, line, "Metal3", "Metal4")
         canvas.stack(gap, riser, "Metal4", "TopMetal2")
+
+        # cover the Metal3 line with VSS on Metal4 where the slits beside the guards would show it to the top plates
+        cover = (start + 1.5, line - 0.9, gap - 1.0, line + 0.9)
+        canvas.rect("Metal4", *cover)
+        for middle in self.gaps[2:4]:
+            canvas.cuts("Metal4", middle - GUARD / 2, line - 0.9, middle + GUARD / 2, line + 0.9)
         bar = y0 + side - 3.0
         canvas.rect("TopMetal2", gap - 1.0, bar - 1.0, gap + 1.0, riser + 1.0)
         canvas.rect("TopMetal2", gap - 1.0, bar - 1.0, self.cap_x["xcc2"] + side / 2 + 1.0, bar + 1.0)
@@ -223,17 +233,15 @@ class Amp:
         x_switch = switch.track_y("d", "x")
         x_input = inputs.track_y("g", "x")
         top_switch = switch.track_y("d", "top")
-        c1, c2 = self.cap_x["xcin1"] + side / 2, self.cap_x["xcin2"]
-        bar = y0 + 3.0
+        c1, c2 = self.cap_x["xcin1"], self.cap_x["xcin2"]
+        plate = y0 + side - 3.0
 
-        # top: one bar over the south of C1, F and C2, then north from C2 to the switch row
-        for x in (c1, c2 + side / 2):
-            canvas.stack(x, bar, "TopMetal1", "TopMetal2")
-        riser = c2 + 2.5
-        canvas.rect("TopMetal2", c1 - 1.0, bar - 1.5, c2 + side / 2 + 1.0, bar + 1.5)
-        canvas.rect("TopMetal2", riser - 1.0, bar - 1.5, riser + 1.0, top_switch + 1.0)
-        canvas.stack(riser, top_switch, "Metal3", "TopMetal2")
-        self.tracks.setdefault(("switch", "d", "top"), []).append(riser)
+        # top: a riser from each 2C unit north to the switch row, so that no top wire crosses the feedback unit
+        for riser in (c1 + side - 3.0, c2 + 3.0):
+            canvas.stack(riser, plate, "TopMetal1", "TopMetal2")
+            canvas.rect("TopMetal2", riser - 1.0, plate - 1.0, riser + 1.0, top_switch + 1.0)
+            canvas.stack(riser, top_switch, "Metal3", "TopMetal2")
+            self.tracks.setdefault(("switch", "d", "top"), []).append(riser)
 
         # x: one trunk from the feedback plate north to the input pair, dropping to the switch row on its way
         start = y0 + side - 3.0
@@ -245,7 +253,6 @@ class Amp:
         spines.block(trunk - 10.0, y0, max(trunk + 10.0, switch.x1 + 1.0), x_input + 2.0, QUIET)
         spines.block(trunk - 1.5, x_switch - 1.5, trunk + 1.5, x_switch + 1.5)
         spines.block(trunk - 1.5, x_input - 1.5, trunk + 1.5, x_input + 1.5)
-        spines.block(riser - 1.5, top_switch - 1.5, riser + 1.5, top_switch + 1.5)
 
     # Metal4 spines between channels and to the pins
 
