@@ -92,12 +92,13 @@ class Amp:
             flip=True, d_order=["RES", "VSS", "AVDD", "top", "x"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])])
         rows["input"] = Row("input", [
             Segment("n", [m("xmt")] + self.dummy("xm1") + pair + self.dummy("xm1"), "VSS")],
-            d_order=["VSS", "tail", "f1", "f2"], g_order=["VCM", "IBIAS", "VSS", "x"],
+            d_order=["VSS", "tail", "f1", "f2"], g_order=["VCM", "IBIAS", "x", "VSS"],
             gaps={first[0].name: 3.0})
         rows["sink"] = Row("sink", [
             Segment("n", [m("xmpd1"), m("xmb0"), m("xmb1"), m("xmb2"), m("xmpd4"), m("xmbnc"), m("xbpt"), m("xbp1"),
                           m("xbp2"), m("xmns1"), m("xmnc1"), m("xmpd5"), m("xmnc2"), m("xmns2"), m("xbn3"), m("xbn4"),
-                          m("xmpd6")], "VSS")])
+                          m("xmpd6")], "VSS")],
+            d_order=["OUT", "n1", "s1", "s2", "gbn", "VSS"])
         rows["source"] = Row("source", [
             Segment("p", [m("xmpb1"), m("xmpb3"), m("xbnt"), m("xmp1"), m("xmp2"), m("xmpd2")], "AVDD")])
         rows["cascode"] = Row("cascode", [
