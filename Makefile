@@ -41,7 +41,7 @@ test: cosim layout rules
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/adc.toml -j $(JOBS)
 
 # One conversion at the typical corner; VIN sets the input in volts
