@@ -46,7 +46,7 @@ signoff: cosim layout
 
 # One conversion at the typical corner; VIN sets the input in volts
 VIN ?= 1.2345
-convert: cosim
+convert: cosim layout
 	signoff sim signoff/adc.toml convert --corner tt --at vin_volts=$(VIN)
 
 clean:
