@@ -139,3 +139,24 @@ Amplifier loop bench without the real bias
 ------------------------------------------
 
 ``amp_loop`` fed its four amplifier copies from ideal 5 uA sources, because its operating point had failed with the ``bias`` cell, so the margins missed the bias spread over the corners (3.7 uA at ss, 7.0 uA at ff). With the sign-off ``rshunt`` the operating point converges, and the bench now takes the four currents from one ``bias`` cell, the fifth output into a diode.
+
+Amplifier layout rule faults
+----------------------------
+
+The first ``amp`` layout failed the kit's DRC in four places. Overlapping sides of the tie rings merged their contacts into bars (CntB.a, CntB.a1, CntB.b2 and M1.c1 at the ring corners), so the sides are now drawn without overlap. A 0.29 um square Metal1 pad on a single-finger gate was under the 0.09 um2 area of M1.d and is now 0.32 um wide. Via4 arrays at 0.45 um pitch, wider than their 1.4 um guard strip, broke V4.b1 and M5.c1, and now use a 0.5 um pitch inside the strip. Via1s left on source and drain columns that a Metal1 link of S4 already joined broke M2.c1 and were removed.
+
+Planted layout fault with no effect
+-----------------------------------
+
+The first planted layout fault dropped the X stack to Metal5 inside the MIM, to short the summing node onto a plate. The kit reads a TopVia1 over the MIM as the top-plate contact, so the layout was still correct and LVS passed. The fault now lands the top riser of the second 2C unit on the feedback unit, which LVS catches as four capacitors against three.
+
+Summing-node coupling in the first layout
+-----------------------------------------
+
+The first extraction of ``amp`` had 2.25 fF from x to RES and 0.37 fF from the 2C top plates to RES. The S4 RES columns now join on Metal1 with one stub, the switch row is flipped so that RES arrives from the capacitors without crossing the x and top tracks, RES runs under the array on Metal3 under a VSS Metal4 cover, and each 2C unit has its own top riser instead of a bar across F's rims. That gave 1.63 fF and 0.11 fF, of which 1.32 fF on x to RES is the feedback unit's own plate fringe.
+
+Summing-node coupling to the OTA output
+---------------------------------------
+
+After the fold sources and output branches were enlarged, the extracted gain fell to 1.9966 at ff against 1.997. Extractions with single capacitors removed showed 0.275 fF from OUT to x, because the x gate track ran under the output track of the sink row. VSS tracks on both sides of the x track bring the extracted gain to 1.9978 or more.
+
