@@ -13,21 +13,21 @@ xmt3 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmt4 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp
 
 * input pair, OUT fed back to the minus input
-xmi_p d2 INP tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ gm/ID 6 at L=1u, 1.4 uA/um, 10 uA: low gm sets GBW with a small Cc
-xmi_n d1 FB tail AVDD sg13_hv_pmos w=7u l=1u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u $ same as mi_p
+xmi_p d2 INP tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ gm/ID 8 at L=2u, 0.36 uA/um, 10 uA: 56 um2 for 0.85 mV pair sigma
+xmi_n d1 FB tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ same as mi_p
 
 * mirror load
-xml_1a d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two units: gm/ID 8 at L=1u, 2.5 uA/um, 10 uA
-xml_1b d1 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the load
-xml_2a d2 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as ml_1a
-xml_2b d2 d1 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the load
+xml_1a d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units: gm/ID 8 at L=2u, 1.25 uA/um, 16 um2 against 4 um2 at L=1u
+xml_1b d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the load
+xml_2a d2 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as ml_1a
+xml_2b d2 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the load
 
 * output stage, 25 uA
-xmo1 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five units of the load: same density, no systematic offset
-xmo2 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo3 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo4 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo5 OUT d2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo1 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ five units of the load: same density, no systematic offset
+xmo2 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
+xmo3 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
+xmo4 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
+xmo5 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
 xms1 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ source, five units of mbp: 25 uA
 xms2 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
 xms3 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
@@ -35,8 +35,8 @@ xms4 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=
 xms5 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
 
 * Miller compensation
-xcc d2 cz cap_cmim w=21.6u l=21.6u $ 0.70 pF: 20 uA / 0.7 pF = 28 V/us, GBW near 11 MHz
-xrz cz OUT VSS rppd w=1u l=70u b=0 $ 18 kOhm, four times 1/gm2: zero near the output pole at 2.5 pF
+xcc d2 cz cap_cmim w=24.5u l=24.5u $ 0.90 pF for the larger gm of the pair: 15 uA / 0.9 pF = 16 V/us at ss
+xrz cz OUT VSS rppd w=1u l=85u b=0 $ 22 kOhm: zero near the output pole at 2.5 pF
 
 * clamp the gates in power-down
 xmpd_nb IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the bias mirror off
