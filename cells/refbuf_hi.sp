@@ -11,8 +11,8 @@ xmt3 tail IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u 
 xmt4 tail IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit copy of mb
 
 * input pair, OUT fed back to the minus input
-xmi_p d2 INP tail VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/ID 6 at L=2u, 2.5 uA/um, 10 uA: low gm sets GBW with a small Cc
-xmi_n d1 FB tail VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as mi_p
+xmi_p d2 INP tail VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gm/ID 6 at L=4u, 1.25 uA/um, 10 uA: 32 um2 for matching, low gm keeps Cc small
+xmi_n d1 FB tail VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as mi_p
 
 * mirror load
 xml_1 d1 d1 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ gm/ID 8 at L=1u, 0.8 uA/um, 10 uA
