@@ -81,9 +81,11 @@ cw_far far 0 20f
 vsum sum_src 0 1.5
 rsum sum_src sum 1k
 
-* hold the floating top plate at FB for the operating point
-* In hold the top plate has no DC path. The inductor gives it one through the feedback side and is open at AC.
-ldc_top xdut.t fb 1g
+* give the floating top plate a DC path for the AC runs
+* In hold the top plate has no DC path of its own. 1 GOhm to FB sets it 1.5 mV off VCM against the 1 TOhm of rshunt
+* and lies in parallel with Cs, so the loop does not see it. A 1 GH inductor in its place stalled the transient in
+* its first steps. It is opened before the transient, where S1 gives the top plate its operating point.
+rdc_top xdut.t fb 1g
 
 .save v(out) v(fb) v(vin) v(res) v(xdut.t) v(dvdd) i(vasha) i(vinj)
 
@@ -138,6 +140,7 @@ alter iinj ac = 0
 
 * hold transient over five periods
 echo "hold transient"
+alter rdc_top resistance = 1e15
 tran 0.5n 15u
 let err_max = 0
 let found = 0
