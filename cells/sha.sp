@@ -8,7 +8,7 @@ xmb2 vcp IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u 
 xmb3 vbp vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 2.5 uA, W set for 43 uA in the fold sources at their low VSD
 xmb4 vcp vcp AVDD AVDD sg13_hv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gm/ID 3, VSG sets 0.45 V on the fold source
 xmb5 vcn vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ copy of xmb3, 2.5 uA
-xmb6 vcn vcn VSS VSS sg13_hv_nmos w=0.8u l=3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ gm/ID 4, VGS sets 0.3 V on the sinks
+xmb6 vcn vcn VSS VSS sg13_hv_nmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ VGS leaves 0.22 V on the sinks at tt, 0.18 V at ss and 0.29 V at ff
 
 * clamp bias rails in power-down
 xmk0 IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ clamp, leakage only when open
@@ -44,39 +44,44 @@ xm4c fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.
 xm4d fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
 
 * PMOS cascodes
-xm5a mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 12 at L=0.45u: 0.69 uA/um, fT 1 GHz, 25 uA
-xm5b mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm5c mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm5d mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6a OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 12 at L=0.45u: 0.69 uA/um, fT 1 GHz, 25 uA
-xm6b OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6c OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6d OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm5a mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ L=0.7u holds its output resistance near a 2.5 V output at AVDD 3.0 V, 25 uA
+xm5b mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm5c mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm5d mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6a OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ L=0.7u holds its output resistance near a 2.5 V output at AVDD 3.0 V, 25 uA
+xm6b OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6c OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6d OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
 
 * NMOS cascode mirror
-xm7a mirror vcn sink1 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ gm/ID 15 at L=1u: 0.5 uA/um, low VDSAT for the 0.5 V swing, 25 uA
-xm7b mirror vcn sink1 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ next finger
-xm8a OUT vcn sink2 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ gm/ID 15 at L=1u: 0.5 uA/um, low VDSAT for the 0.5 V swing, 25 uA
-xm8b OUT vcn sink2 VSS sg13_hv_nmos w=25u l=1u ng=1 as=8.5p ad=8.5p ps=50.68u pd=50.68u $ next finger
-xm9a sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ gm/ID 15 at L=1u: 0.5 uA/um, VDS 0.3 V, 25 uA
-xm9b sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
-xm9c sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
-xm9d sink1 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
-xm10a sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ gm/ID 15 at L=1u: 0.5 uA/um, VDS 0.3 V, 25 uA
-xm10b sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
-xm10c sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
-xm10d sink2 mirror VSS VSS sg13_hv_nmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=26.68u pd=26.68u $ next finger
+xm7a mirror vcn sink1 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide for a low VDSAT at a 0.5 V output with the sinks at 0.29 V (ff), 25 uA
+xm7b mirror vcn sink1 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ next finger
+xm8a OUT vcn sink2 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide for a low VDSAT at a 0.5 V output with the sinks at 0.29 V (ff), 25 uA
+xm8b OUT vcn sink2 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ next finger
+xm9a sink1 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ L=1.5u for output resistance at the low VDS of the sinks, 25 uA
+xm9b sink1 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
+xm9c sink1 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
+xm9d sink1 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
+xm10a sink2 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ L=1.5u for output resistance at the low VDS of the sinks, 25 uA
+xm10b sink2 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
+xm10c sink2 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
+xm10d sink2 mirror VSS VSS sg13_hv_nmos w=19.5u l=1.5u ng=1 as=6.63p ad=6.63p ps=39.68u pd=39.68u $ next finger
 
 * sampling capacitor, two 0.5 pF units
 xcs1 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 xcs2 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 
 * output compensation
-xcc FB VSS cap_cmim w=16u l=16u $ 0.38 pF keeps 60 deg with the amp load open
+xcc FB VSS cap_cmim w=20u l=20u $ 0.6 pF keeps 60 deg in hold with the longer cascodes and sinks
 
 * S1 top-plate switch
 xs1n T P_TRK FB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron x Cs stays clear of the track loop UGF
-xs1p T P_TRK_B FB AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ sized to cancel the NMOS charge at VCM
+xs1p T P_TRK_B FB AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ its charge near the NMOS charge at VCM
+
+* S1 dummies on the top plate
+* T sits at VCM whenever S1 opens, so each half's charge is the same every bit and its own dummy takes it back.
+xs1dn T P_TRK_B T VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xs1n, the T half of its charge
+xs1dp T P_TRK T AVDD sg13_hv_pmos w=3.1u l=0.45u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u $ above half of xs1p, fitted to null the S1 offset at VCM over the corners
 
 * S2i input switch
 xs2in B P_SMPIN VIN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 kOhm mid-rail with the PMOS
