@@ -86,7 +86,7 @@ The top-plate switch S1 (0.6u/1.2u) put its resistance times Cs inside the track
 S/H gain near the fold headroom
 -------------------------------
 
-The fold sources (0.3 V) and sinks (0.24 V) of the ``sha`` OTA sat too close to their saturation voltage, and the gain was about 69 dB. Retargeting them to about 0.45 V and 0.3 V with low-VDSAT sinks and cascodes brought the mid-range gain to 76 dB. At ss and ff the gain at one end of the output range is still short of 70 dB.
+The fold sources (0.3 V) and sinks (0.24 V) of the ``sha`` OTA sat too close to their saturation voltage, and the gain was about 69 dB. Retargeting them to about 0.45 V and 0.3 V with low-VDSAT sinks and cascodes brought the mid-range gain to 76 dB, but the ends of the range still missed 70 dB: 63.8 dB at a 0.5 V output at ff, where the strong-inversion sink bias diode put the sinks at 0.40 V and drove the output cascode into triode, and 69.8 dB at a 2.5 V output at ss, where the 0.45 um PMOS cascodes had no margin at 3.0 V. A bias diode of twice the width (0.22 V on the sinks at tt, 0.18 V at ss, 0.29 V at ff), 40/1 um NMOS cascode fingers, 19.5/1.5 um sinks and 0.7 um PMOS cascodes give 73.9 dB to 74.7 dB at the low end and 71.3 dB to 73.1 dB at the high end over the corners. The longer devices dropped the hold phase margin to about 53 degrees, and 0.6 pF of output compensation (from 0.38 pF) brings it back to at least 63 degrees.
 
 S/H slew in the residue track
 -----------------------------
@@ -96,12 +96,12 @@ In the 125 ns residue track the top plate must return Cs times the step of B, ab
 S/H hold error from S1
 ----------------------
 
-The net NMOS charge of S1 gave a +0.8 mV hold error. A PMOS width of 5.1 um, interpolated between runs at 4 um and 6 um, brought it to 0.3 mV at tt. It grows to 0.73 mV at ss and 0.90 mV at ff, past the 0.7 mV budget.
+The net NMOS charge of S1 gave a +0.8 mV hold error. A PMOS width of 5.1 um, interpolated between runs at 4 um and 6 um, brought it to 0.3 mV at tt, but 0.73 mV at ss and 0.90 mV at ff, past the 0.7 mV budget, and with the lines driven through ``lvlup`` the error read 0.52, 0.92 and 1.03 mV. Half-width dummies of each S1 half on the top plate made it worse (1.07, 0.97 and 1.32 mV at tt, ss and ff), because S1 does not split its charge evenly between T and FB and the shares move with the corner. Runs with each dummy alone shifted the error by -3.85, -2.7 and -5.4 mV (NMOS) and +3.4, +2.7 and +4.3 mV (PMOS) at tt, ss and ff, and a least-squares fit over the corners set the PMOS dummy at 3.1 um with the NMOS dummy at 1 um. The hold error is now 0.49, 0.43 and 0.60 mV, the rest being the OTA gain slope and the different source impedances of VIN and RES.
 
 S/H hold operating point in the loop bench
 ------------------------------------------
 
-In hold the top plate of ``sha`` has no DC path, so the AC operating point did not converge. The ``sha_loop`` bench adds a resistor from the top plate to OUT. With 1 TOhm it lost against the sign-off ``rshunt`` of 1 TOhm to ground, OUT went to the rail in hold, and the bench read 35 degrees of phase margin. At 100 GOhm it dominates, and the margin reads 79 degrees again.
+In hold the top plate of ``sha`` has no DC path, so the AC operating point did not converge. The ``sha_loop`` bench first added 100 GOhm from the top plate to OUT, which had to dominate the sign-off ``rshunt`` of 1 TOhm to ground. With the double injection the bench tried a 1 GH inductor instead, and the transient then stopped in its first steps with "timestep too small". The bench now uses 1 GOhm from T to FB for the AC runs and opens it with ``alter`` before the transient.
 
 Comparator decision memory
 --------------------------
