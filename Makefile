@@ -5,7 +5,7 @@ COSIM := build/cosim
 RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim layout rules coupling tables test signoff convert clean
+.PHONY: all cosim layout rules coupling tables test signoff convert crossings clean
 
 all: cosim layout
 
@@ -43,6 +43,10 @@ test: cosim layout rules
 
 signoff: cosim layout
 	signoff run signoff/adc.toml -j $(JOBS)
+
+# Shortest block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: cosim layout
+	python3 crossings/run_crossings.py -j $(JOBS)
 
 # One conversion at the typical corner; VIN sets the input in volts
 VIN ?= 1.2345
