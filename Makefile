@@ -5,7 +5,7 @@ COSIM := build/cosim
 RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim layout rules coupling tables test signoff convert crossings clean
+.PHONY: all cosim layout rules coupling tables test signoff convert crossings plots clean
 
 all: cosim layout
 
@@ -43,6 +43,10 @@ test: cosim layout rules
 
 signoff: cosim layout
 	signoff run signoff/adc.toml -j $(JOBS)
+
+# Layout picture for the documents, committed with its generator
+plots: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/amp.gds -rd png=doc/amp_layout.png
 
 # Shortest block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: cosim layout
