@@ -16,18 +16,20 @@ xmt4 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmi_p d2 INP tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ gm/ID 8 at L=2u, 0.36 uA/um, 10 uA: 56 um2 for 0.85 mV pair sigma
 xmi_n d1 FB tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ same as mi_p
 
-* mirror load
-xml_1a d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two units: gm/ID 8 at L=2u, 1.25 uA/um, 16 um2 against 4 um2 at L=1u
-xml_1b d1 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the load
-xml_2a d2 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same as ml_1a
-xml_2b d2 d1 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the load
+* mirror load, degenerated
+xml_1a d1 d1 s1 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two units: gm/ID 10 at L=2u, 0.67 uA/um, 32 um2
+xml_1b d1 d1 s1 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit of the load
+xml_2a d2 d1 s2 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as ml_1a
+xml_2b d2 d1 s2 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit of the load
+xrd_1 s1 VSS VSS rppd w=2u l=100u b=0 $ 13 kOhm, gm R 1.4: cuts the mirror share by 2.4 for a 0.14 V drop
+xrd_2 s2 VSS VSS rppd w=2u l=100u b=0 $ same as rd_1
 
 * output stage, 25 uA
-xmo1 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ five units of the load: same density, no systematic offset
-xmo2 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
-xmo3 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
-xmo4 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
-xmo5 OUT d2 VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit of the output device
+xmo1 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Vgs of the degenerated load at 5 uA: no systematic offset
+xmo2 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo3 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo4 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo5 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
 xms1 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ source, five units of mbp: 25 uA
 xms2 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
 xms3 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
