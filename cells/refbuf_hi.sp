@@ -14,14 +14,16 @@ xmt4 tail IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u 
 xmi_p d2 INP tail VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gm/ID 6 at L=4u, 1.25 uA/um, 10 uA: 32 um2 for matching, low gm keeps Cc small
 xmi_n d1 FB tail VSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as mi_p
 
-* mirror load
-xml_1 d1 d1 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ gm/ID 8 at L=1u, 0.8 uA/um, 10 uA
-xml_2 d2 d1 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ same as ml_1
+* mirror load, degenerated
+xml_1 d1 d1 s1 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ gm/ID 8 at L=1u, 0.8 uA/um, 10 uA
+xml_2 d2 d1 s2 AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ same as ml_1
+xrd_1 AVDD s1 VSS rppd w=2u l=50u b=0 $ 6.5 kOhm, gm R 0.5: a third off the mirror share for a 65 mV drop
+xrd_2 AVDD s2 VSS rppd w=2u l=50u b=0 $ same as rd_1
 
 * output stage, 30 uA
-xmo1 OUT d2 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ three units of ml_1: same density, no systematic offset
-xmo2 OUT d2 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit of the output device
-xmo3 OUT d2 AVDD AVDD sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ unit of the output device
+xmo1 OUT d2 AVDD AVDD sg13_hv_pmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ Vsg of the degenerated load at 10 uA: no systematic offset
+xmo2 OUT d2 AVDD AVDD sg13_hv_pmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ unit of the output device
+xmo3 OUT d2 AVDD AVDD sg13_hv_pmos w=6.5u l=1u ng=1 as=2.21p ad=2.21p ps=13.68u pd=13.68u $ unit of the output device
 xms1 OUT IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ sink, six units of mb: 30 uA
 xms2 OUT IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit of the sink
 xms3 OUT IBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ unit of the sink
