@@ -160,3 +160,29 @@ Summing-node coupling to the OTA output
 
 After the fold sources and output branches were enlarged, the extracted gain fell to 1.9966 at ff against 1.997. Extractions with single capacitors removed showed 0.275 fF from OUT to x, because the x gate track ran under the output track of the sink row. VSS tracks on both sides of the x track bring the extracted gain to 1.9978 or more.
 
+Reference buffer offset with mismatch
+-------------------------------------
+
+Over 30 seeds at tt the first buffers had an offset sigma of 6.44 mV (``refbuf_lo``) and 4.21 mV (``refbuf_hi``) against the 2 mV at 3 sigma of their rows. Runs with single contributions switched off put most of it in the mirror loads, whose threshold mismatch counts times gm_mirror/gm_in, and the rest in the small input pairs (7 um2 and 8 um2). Each attempt below was judged on the 30-seed run, ``refbuf_loop`` at tt, ss and ff and the systematic offset at every corner.
+
+For ``refbuf_lo``:
+
+1. Input pair 28u/2u, mirror units 4u/2u and output units to match, Cc 0.9 pF. Sigma 2.25 mV (-6.83 to +6.67 mV at 3 sigma), phase margin 66.8 degrees at ff with 1.5 pF. Kept.
+2. Mirror units of 4u/4u. The mirror pole fell to the crossover, and the phase margin was 32 to 55 degrees with 2.4 mV of settling error at ss.
+3. Mirror of 12u/3u. Sigma 2.36 mV, but 47 to 67 degrees of phase margin.
+4. Mirror units of 8u/2u on 13 kOhm rppd degeneration (gm R = 1.4), output units of 2u/2u at the mirror's gate voltage. Sigma 1.12 mV (-3.22 to +3.47 mV), phase margin 63.6, 65.4 and 60.5 degrees at tt, ss and ff with 1.5 pF. Kept.
+
+For ``refbuf_hi``:
+
+1. Input pair 16u/4u with mirror and output units of 24u/2u. Sigma 1.51 mV, but 38 to 64 degrees of phase margin and 0.244 mV of settling error at ff.
+2. The same with 18u/1.5u. Sigma 1.76 mV, 54.2 degrees at ff with 1.5 pF.
+3. Input pair 8u/4u alone. -8.63 to +10.15 mV at 3 sigma, phase margin 70.6, 74.8 and 67.1 degrees. Kept.
+4. 6.5 kOhm rppd degeneration of each mirror device (gm R = 0.5), output units of 6.5u/1u at the mirror's gate voltage. Sigma 2.19 mV (-6.36 to +6.77 mV), phase margin 65.0, 68.8 and 61.8 degrees. Kept. 13 kOhm gave 58.6 degrees at tt.
+
+Both rows stay unmet. The input pairs now dominate (0.86 mV for ``refbuf_lo`` and 1.76 mV for ``refbuf_hi``), and meeting the rows needs about 250 um2 for each PMOS and 600 um2 for each NMOS input device, whose gate capacitance on FB costs phase margin that the buffers no longer have. A larger output stage current beyond the 50 uA budget, or trim, would be the remedies. Note that the 30 seeds draw per device in netlist order, so a change to one buffer moved the other's figure from -8.63/+10.15 mV to -7.69/+8.37 mV with its netlist unchanged.
+
+Reference buffer settling row
+-----------------------------
+
+A degenerated mirror without a matching output device left -0.43 mV of systematic offset, and ``refbuf_settle`` read 0.45 mV, because at 250 ns the far-plate error is the static offset. Each output device is now sized to the mirror's gate voltage within about 10 mV.
+
