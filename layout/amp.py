@@ -87,8 +87,8 @@ class Amp:
             flip=True, d_order=["VXH", "VXL", "VSH", "AVDD", "far", "VSS"],
             g_order=["P_REFHI", "P_REFLO", "P_AMP", "P_REFHI_B", "P_REFLO_B", "P_AMP_B"])
         rows["switch"] = Row("switch", [
-            Segment("n", [m("xs7dn"), m("xs7n"), m("xs4n", swap=True)], "VSS"),
-            Segment("p", [m("xs4p"), m("xs7p", swap=True), m("xs7dp")], "AVDD")],
+            Segment("n", [m("xs7dn"), m("xs7n"), m("xs4dn"), m("xs4n", swap=True)], "VSS"),
+            Segment("p", [m("xs4p"), m("xs4dp"), m("xs7p", swap=True), m("xs7dp")], "AVDD")],
             flip=True, d_order=["RES", "VSS", "AVDD", "top", "x"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])])
         rows["input"] = Row("input", [
             Segment("n", [m("xmt")] + self.dummy("xm1") + pair + self.dummy("xm1"), "VSS")],
