@@ -89,7 +89,8 @@ class Amp:
         rows["switch"] = Row("switch", [
             Segment("n", [m("xs7dn"), m("xs7n"), m("xs4dn"), m("xs4n", swap=True)], "VSS"),
             Segment("p", [m("xs4p"), m("xs4dp"), m("xs7p", swap=True), m("xs7dp")], "AVDD")],
-            flip=True, d_order=["RES", "VSS", "AVDD", "top", "x"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])])
+            flip=True, d_order=["RES", "VSS", "AVDD", "top", "x"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])],
+            shields=["xs4n", "xs4p"])
         rows["input"] = Row("input", [
             Segment("n", [m("xmt")] + self.dummy("xm1") + pair + self.dummy("xm1"), "VSS")],
             d_order=["VSS", "tail", "f1", "f2"], g_order=["VCM", "IBIAS", "x", "VSS"],

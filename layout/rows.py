@@ -15,6 +15,9 @@ SEGMENT_GAP = 4.0
 TAP = (-1.3, -0.8)
 LINK = (-0.56, -0.24)
 FIRST_TRACK = 1.6
+SHIELD_WIDTH = 0.18
+M1_SPACE = 0.18
+PAD_HALF = 0.145
 
 
 class Mos:
@@ -54,9 +57,10 @@ class Row:
     """Devices side by side over a tap strip; sources and drains reach the channel below, gates the one above.
     A flipped row is mirrored, so its source and drain channel lies above it."""
 
-    def __init__(self, name, segments, flip=False, d_order=(), g_order=(), gaps=None, links=()):
+    def __init__(self, name, segments, flip=False, d_order=(), g_order=(), gaps=None, links=(), shields=()):
         self.name, self.segments, self.flip = name, segments, flip
         self.links = []
+        self.shields = set(shields)
         self.d_order, self.g_order = list(d_order), list(g_order)
         self.gaps = gaps or {}
         self.x, self.y = 0.0, 0.0
@@ -156,6 +160,8 @@ class Row:
             for centre in centres:
                 self.rect(canvas, "Cont", x + centre - 0.08, finger + 0.25, x + centre + 0.08, finger + 0.41)
             self.rect(canvas, "Metal1", x + centres[0] - 0.16, finger + 0.19, x + centres[-1] + 0.16, finger + 0.48)
+            if device.name in self.shields:
+                self.shield(canvas, device, x)
             middle = centres[len(centres) // 2]
             self.rect(canvas, "Via1", x + middle - 0.095, finger + 0.24, x + middle + 0.095, finger + 0.43)
 
@@ -189,6 +195,20 @@ class Row:
                 self.rect(canvas, "Metal1", x - 0.08, LINK[0], x + 0.08, 0.0)
             self.rect(canvas, "Metal1", min(xs) - 0.08, LINK[0], max(xs) + 0.08, LINK[1])
             self.rect(canvas, "Via1", middle - 0.095, LINK[0] + 0.065, middle + 0.095, LINK[1] - 0.065)
+
+    def shield(self, canvas, device, x):
+        """Metal1 over each gate, from the gate contact's end down into the tap strip.
+        It stands between the drain and source strips, so that their sidewall coupling goes to the tap net instead."""
+        for a, b in device.gates:
+            centre = x + (a + b) / 2
+            left, right = centre - SHIELD_WIDTH / 2, centre + SHIELD_WIDTH / 2
+            for column in device.columns:
+                if x + column + PAD_HALF > left - M1_SPACE and x + column - PAD_HALF < right + M1_SPACE:
+                    raise ValueError(f"{device.name}: no room for a shield between its landing pads")
+            for xs, _ in self.links:
+                if min(xs) - 0.08 - M1_SPACE < right and left < max(xs) + 0.08 + M1_SPACE:
+                    raise ValueError(f"{device.name}: the shield would cross a link")
+            self.rect(canvas, "Metal1", left, device.finger, right, TAP[1])
 
     def draw_stubs(self, canvas, tracks):
         """Metal2 from each terminal to its net's track, with the Via2 there; tracks collects x positions."""
