@@ -21,10 +21,15 @@ rules: layout
 	python3 layout/check_latchup.py build/layout/amp.gds
 	python3 layout/check_wide_spacing.py build/layout/amp.gds
 
-# coupling from the X group to RES, OUT, far, the references and the switch lines, on the extracted amplifier
+# coupling from the X group to RES, OUT, far, the references and the switch lines, on the extracted amplifier,
+# less the own-plate fringe of a lone capacitor unit extracted in the same run
+UNIT := build/coupling
 coupling: layout
 	signoff extract signoff/amp.toml amp
-	python3 layout/check_coupling.py build/extracted/amp.spice
+	rm -rf $(UNIT)
+	python3 layout/lone_unit.py --out $(UNIT)
+	signoff extract $(UNIT)/cmim_unit.toml cmim_unit --to $(UNIT) --out build/signoff/cmim_unit
+	python3 layout/check_coupling.py build/extracted/amp.spice --unit $(UNIT)/cmim_unit.spice
 
 # Verilator libraries for d_cosim, one folder each because vlnggen writes into the current folder
 cosim: $(COSIM)/wake7/adc_ctrl_cosim.so $(COSIM)/wake3/adc_ctrl_cosim.so

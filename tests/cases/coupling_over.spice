@@ -1,10 +1,12 @@
-* amp, extracted, x to P_TOP over 0.3 fF once both pieces are added
+* amp, extracted, x to P_TOP over 0.3 fF once both pieces are added, x to RES over once its unit's fringe is taken off
 .subckt amp AVDD VSS VCM VSH VXH VXL OUT RES IBIAS P_RST P_TOP
 X0 x RES cap_cmim l=18.2u w=18.2u
 X1 top far cap_cmim l=18.2u w=18.2u
-X2 RES P_RST x VSS sg13_hv_nmos w=2u l=0.45u
-X3 top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u
-Cw0 RES x 1.5e-16
-Cw1 P_TOP x 2e-16
-Cw2 x P_TOP 0.15f
+X2 top far cap_cmim l=18.2u w=18.2u
+X3 RES P_RST x VSS sg13_hv_nmos w=2u l=0.45u
+X4 top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u
+Cw0 RES x 1.65e-15
+Cw1 top far 2.8e-15
+Cw2 P_TOP x 2e-16
+Cw3 x P_TOP 0.15f
 .ends amp
