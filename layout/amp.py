@@ -89,8 +89,8 @@ class Amp:
         rows["switch"] = Row("switch", [
             Segment("n", [m("xs7dn"), m("xs7n"), m("xs4dn"), m("xs4n", swap=True)], "VSS"),
             Segment("p", [m("xs4p"), m("xs4dp"), m("xs7p", swap=True), m("xs7dp")], "AVDD")],
-            flip=True, d_order=["RES", "VSS", "AVDD", "top", "x"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])],
-            shields=["xs4n", "xs4p"])
+            flip=True, d_order=["RES", "AVDD", "x", "VSS", "top"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])],
+            shields=["xs4n", "xs4p", "xs7n", "xs7p"])
         rows["input"] = Row("input", [
             Segment("n", [m("xmt")] + self.dummy("xm1") + pair + self.dummy("xm1"), "VSS")],
             d_order=["VSS", "tail", "f1", "f2"], g_order=["VCM", "IBIAS", "x", "VSS"],
@@ -252,6 +252,10 @@ class Amp:
         for y, name, channel in [(x_switch, "switch", "d"), (x_input, "input", "g")]:
             canvas.stack(trunk, y, "Metal3", "TopMetal2")
             self.tracks.setdefault((name, channel, "x"), []).append(trunk)
+
+        # run VSS between the top and x tracks as far as either reaches, so that a floating top in hold can't pull x
+        reach = self.tracks[("switch", "d", "x")] + self.tracks[("switch", "d", "top")]
+        self.tracks[("switch", "d", "VSS")] += [min(reach), max(reach)]
         spines.block(trunk - 10.0, y0, max(trunk + 10.0, switch.x1 + 1.0), x_input + 2.0, QUIET)
         spines.block(trunk - 1.5, x_switch - 1.5, trunk + 1.5, x_switch + 1.5)
         spines.block(trunk - 1.5, x_input - 1.5, trunk + 1.5, x_input + 1.5)

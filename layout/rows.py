@@ -197,9 +197,11 @@ class Row:
             self.rect(canvas, "Via1", middle - 0.095, LINK[0] + 0.065, middle + 0.095, LINK[1] - 0.065)
 
     def shield(self, canvas, device, x):
-        """Metal1 over each gate, from the gate contact's end down into the tap strip.
-        It stands between the drain and source strips, so that their sidewall coupling goes to the tap net instead."""
-        for a, b in device.gates:
+        """Metal1 over each gate, from the gate contact's end down into the tap strip, and Metal2 on from there
+        between the two stubs beside the gate. It stands between drain and source, so that their sidewall coupling
+        goes to the tap net instead."""
+        linked = {round(column, 4) for xs, _ in self.links for column in xs}
+        for index, (a, b) in enumerate(device.gates):
             centre = x + (a + b) / 2
             left, right = centre - SHIELD_WIDTH / 2, centre + SHIELD_WIDTH / 2
             for column in device.columns:
@@ -209,6 +211,15 @@ class Row:
                 if min(xs) - 0.08 - M1_SPACE < right and left < max(xs) + 0.08 + M1_SPACE:
                     raise ValueError(f"{device.name}: the shield would cross a link")
             self.rect(canvas, "Metal1", left, device.finger, right, TAP[1])
+
+            # carry it up on Metal2 as far as the nearer of the two stubs' tracks
+            sides = (index, index + 1)
+            if any(round(x + device.columns[side], 4) in linked for side in sides):
+                continue
+            near = max(self.track_local("d", device.column_net(side)) for side in sides)
+            tap = (TAP[0] + TAP[1]) / 2
+            self.rect(canvas, "Via1", centre - 0.095, tap - 0.095, centre + 0.095, tap + 0.095)
+            self.rect(canvas, "Metal2", centre - STUB_WIDTH / 2, 0.29, centre + STUB_WIDTH / 2, near)
 
     def draw_stubs(self, canvas, tracks):
         """Metal2 from each terminal to its net's track, with the Via2 there; tracks collects x positions."""
