@@ -256,6 +256,10 @@ class Amp:
         # run VSS between the top and x tracks as far as either reaches, so that a floating top in hold can't pull x
         reach = self.tracks[("switch", "d", "x")] + self.tracks[("switch", "d", "top")]
         self.tracks[("switch", "d", "VSS")] += [min(reach), max(reach)]
+
+        # run AVDD on past S4 on the same side, between RES and the x track
+        xs4 = [x for x in self.tracks[("switch", "d", "x")] if x < min(self.tracks[("switch", "d", "RES")])]
+        self.tracks[("switch", "d", "AVDD")].append(max(xs4))
         spines.block(trunk - 10.0, y0, max(trunk + 10.0, switch.x1 + 1.0), x_input + 2.0, QUIET)
         spines.block(trunk - 1.5, x_switch - 1.5, trunk + 1.5, x_switch + 1.5)
         spines.block(trunk - 1.5, x_input - 1.5, trunk + 1.5, x_input + 1.5)
