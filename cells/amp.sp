@@ -53,11 +53,11 @@ xmpd7 gbp PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 * switches
 xs4n RES P_RST x VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ reset, low resistance keeps the reset loop stable, NMOS half
 xs4p RES P_RST_B x AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ reset, low resistance keeps the reset loop stable, PMOS half
-xs4dn x P_RST_B x VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ dummy of the NMOS half, 0.45 of S4: the OTA output takes more than half of its charge
-xs4dp x P_RST x AVDD sg13_hv_pmos w=0.9u l=0.45u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u $ dummy of the PMOS half, same share
+xs4dn x P_RST_B x VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ dummy of the NMOS half, 0.4 of its width: centres the offset of the extracted amplifier at every corner
+xs4dp x P_RST x AVDD sg13_hv_pmos w=1.6u l=0.45u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ dummy of the PMOS half, same share
 xs7n top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate, NMOS half, kept small because its dummy cancels its charge
 xs7p top P_TOP_B x AVDD sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ top plate, PMOS half
-xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.48u l=0.45u ng=1 as=0.1632p ad=0.1632p ps=1.64u pd=1.64u $ dummy of the NMOS half, just under half width: centres the hold step of every corner
+xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.49u l=0.45u ng=1 as=0.1666p ad=0.1666p ps=1.66u pd=1.66u $ dummy of the NMOS half, just under half width: centres the hold step of every corner
 xs7dp x P_TOP x AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ dummy of the PMOS half, half width takes back its X share
 xs5hn far P_REFHI VXH VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXH, NMOS half
 xs5hp far P_REFHI_B VXH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ far plate to VXH, PMOS half
