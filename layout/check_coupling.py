@@ -102,7 +102,8 @@ def main():
     (width, length), own = unit
     print(f"coupling: lone {width:g} x {length:g} um unit, {own:.3f} fF between its own plates")
     for net, other, femto, count, left, over in rows:
-        print(f"coupling: {net:4s} {other:10s} {femto:7.3f} fF, less {count} own, {left:7.3f} fF left{'  over' if over else ''}")
+        print(f"coupling: {net:4s} {other:10s} {femto:7.3f} fF - {count} x {own:.3f} fF own fringe = {left:7.3f} fF"
+              f"{'  over' if over else ''}")
     over = [row for row in rows if row[-1]]
     print(f"coupling: {'FAIL' if over else 'PASS'}, {len(over)} of {len(rows)} pairs over {args.bound:g} fF")
     return 1 if over else 0
