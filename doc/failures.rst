@@ -60,7 +60,7 @@ With S7 at 2u/4u its own charge injection moved R by +1.8 mV after F3. Resizing 
 Amplifier offset from S4
 ------------------------
 
-The new ``amp_offset`` bench (half of RES - VCM 200 ns into amplify, with the held sample equal to VX) read 0.42 mV at tt and 0.88 mV at ff against 0.7 mV. In reset the OTA offset was only -0.37 mV at ff, but RES moved 2.1 mV when S4 opened at R2, because the two halves of the S4 transmission gate cancel at no corner. Half-width dummies of each half on X overcompensated (-0.55 mV at tt, -0.82 mV at ff), because the OTA output takes more than half of the channel charge. Dummies of 0.45 times the S4 halves give +0.05 mV at tt, -0.17 mV at ss and +0.21 mV at ff.
+The new ``amp_offset`` bench (half of RES - VCM 200 ns into amplify, with the held sample equal to VX) read 0.42 mV at tt and 0.88 mV at ff against 0.7 mV. In reset the OTA offset was only -0.37 mV at ff, but RES moved 2.1 mV when S4 opened at R2, because the two halves of the S4 transmission gate cancel at no corner. Half-width dummies of each half on X overcompensated (-0.55 mV at tt, -0.82 mV at ff), because the OTA output takes more than half of the channel charge. Dummies of 0.225 times the S4 halves (0.45u and 0.9u) gave +0.05 mV at tt, -0.17 mV at ss and +0.21 mV at ff on the schematic. On the extracted amplifier the offset moved by about +0.6 mV (0.61 mV at tt, 0.95 mV at ff), and dummies of 0.8u and 1.6u centre it again at +0.08, +0.01 and +0.08 mV.
 
 Amplifier offset with mismatch
 ------------------------------
@@ -185,4 +185,14 @@ Reference buffer settling row
 -----------------------------
 
 A degenerated mirror without a matching output device left -0.43 mV of systematic offset, and ``refbuf_settle`` read 0.45 mV, because at 250 ns the far-plate error is the static offset. Each output device is now sized to the mirror's gate voltage within about 10 mV.
+
+Summing-node coupling from S4
+-----------------------------
+
+The excess of the x to RES coupling over the feedback unit's own plate fringe (1.21 fF, extracted from a lone unit) was 0.42 fF against 0.3 fF, 0.35 fF of it between the Metal1 drain and source strips of S4, 0.67 um apart along 6 um. A 0.18 um Metal1 line over each S4 gate, tied to the tap strip, and AVDD run on past S4 between RES and the x track bring the excess to 0.11 fF.
+
+Hold step from the top plate beside the summing node
+----------------------------------------------------
+
+On the first extraction with S4 dummies the hold step depended on the held sample, about +1.0 mV for the low residues and -0.5 mV for the high ones at tt, and up to +1.75 mV at ff. The Metal3 tracks of x and of the 2C top plates ran side by side for 62 um with 11.8 fF between them, so in hold the floating top plate carried the S6 kick on the far plate to x. A VSS track between the two, the x track nearer the switch row and Metal2 shields between the S7 stubs cut that coupling to 1.64 fF, of which 1.24 fF is the 2C plates beside the feedback plate. With the S7 NMOS dummy re-centred at 0.49 um on the extraction, the hold step is -0.12 to +0.04 mV at tt, -0.15 to -0.05 mV at ss and -0.13 to +0.13 mV at ff.
 
