@@ -64,7 +64,8 @@ def main():
     lines = []
     failures = 0
     for bench, corner, code, values, log in results:
-        if code != 0 or not values.exists():
+        # signoff sim exits non-zero on a missed row too, so only a run without figures has failed
+        if not values.exists():
             failures += 1
             last = (log.strip().splitlines() or ["no output"])[-1]
             lines.append((bench, corner, "(run failed)", "", "", f"failed: {last}"))
