@@ -21,7 +21,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - Opening S6 at F3 left signal-dependent charge on the floating far plate, a gain term of 0.09% to 0.25% that a reading at 200 ns never sees.
      - The top-plate switch S7 (p_top) cuts X from 2C at F3, a half-clock before S6 opens. Its own charge is signal-independent and joins the amplifier offset.
-     - Row ``amp_hold_step`` on the ``hold_step_mv`` of ``amp_gain`` at every corner (budget 0.3 mV). It is met at tt and unmet at ss and ff, and stands in ``signoff/pending``. The model comparison is not built yet.
+     - Row ``amp_hold_step`` on the ``hold_step_mv`` of ``amp_gain`` at every corner (budget 0.3 mV), on the extracted amplifier, with dummies on S7. The model comparison is not built yet.
    * - DR3
      - high
      - The score code + 0.5 - x spends half an LSB on quantization, so a one-LSB error target was twice what the rows allow.
