@@ -9,40 +9,34 @@ xmt1 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u 
 xmt2 tail IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ unit copy, 5 uA
 
 * preamplifier pair
-xm1a casn INP tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ 176 um2 a side: 0.75 mV sigma at 7 mV um, W/L 11 keeps gm/ID 16 at 5 uA
-xm1b casn INP tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ second finger
-xm1c casn INP tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ third finger
-xm1d casn INP tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ fourth finger
-xm2a casp INN tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ 176 um2 a side: 0.75 mV sigma at 7 mV um, W/L 11 keeps gm/ID 16 at 5 uA
-xm2b casp INN tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ second finger
-xm2c casp INN tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ third finger
-xm2d casp INN tail VSS sg13_hv_nmos w=11u l=4u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ fourth finger
+xm1a casn INP tail VSS sg13_hv_nmos w=11u l=2u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ gm/ID 16 at L=2u: 44 um2 per side for matching, 5 uA
+xm1b casn INP tail VSS sg13_hv_nmos w=11u l=2u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ second finger
+xm2a casp INN tail VSS sg13_hv_nmos w=11u l=2u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ gm/ID 16 at L=2u: 44 um2 per side for matching, 5 uA
+xm2b casp INN tail VSS sg13_hv_nmos w=11u l=2u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u $ second finger
 
 * preamplifier cascodes
 * The cascodes keep the latch kick on pren and prep off the Cgd of the large input pair.
-xmc1 pren vcas casn VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u, 5 uA, gm/gds 90 against 40 at L=0.45u to halve the kick through it
-xmc2 prep vcas casp VSS sg13_hv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ gm/ID 12 at L=1u, 5 uA, gm/gds 90 against 40 at L=0.45u to halve the kick through it
+xmc1 pren vcas casn VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/ID 12 at L=0.45u: 3 uA/um, 5 uA
+xmc2 prep vcas casp VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gm/ID 12 at L=0.45u: 3 uA/um, 5 uA
 xmb1 vcas IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
 xmb2 vcas vcas AVDD AVDD sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gm/ID 4 at L=2u: VSG 1.1 V puts vcas near AVDD - 1.1 V
 * Decouple vcas, because the latch kick reaches it through the cascode Cgd and the cascode sources follow it onto the input pair.
-xcvcas vcas VSS cap_cmim w=16.3u l=16.3u $ 0.4 pF against about 40 fF on vcas, 180 ns to charge at wake-up
+xcvcas vcas VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF against about 25 fF on vcas, 100 ns to charge at wake-up
 
-* preamplifier loads, 240 kOhm per side
-xr1a AVDD r1a VSS rppd w=0.5u l=154u b=0 $ 80 kOhm at 260 ohm/sq, gain 19 with 80 uS
-xr1b r1a r1b VSS rppd w=0.5u l=154u b=0 $ second third
-xr1c r1b pren VSS rppd w=0.5u l=154u b=0 $ last third, keeps pren 0.3 V above the cascode knee at ff
-xr2a AVDD r2a VSS rppd w=0.5u l=154u b=0 $ 80 kOhm at 260 ohm/sq, gain 19 with 80 uS
-xr2b r2a r2b VSS rppd w=0.5u l=154u b=0 $ second third
-xr2c r2b prep VSS rppd w=0.5u l=154u b=0 $ last third, keeps prep 0.3 V above the cascode knee at ff
+* preamplifier loads, 150 kOhm per side
+xr1a AVDD r1 VSS rppd w=0.5u l=144u b=0 $ 75 kOhm at 260 ohm/sq, gain 11 with 80 uS
+xr1b r1 pren VSS rppd w=0.5u l=144u b=0 $ second half
+xr2a AVDD r2 VSS rppd w=0.5u l=144u b=0 $ 75 kOhm at 260 ohm/sq, gain 11 with 80 uS
+xr2b r2 prep VSS rppd w=0.5u l=144u b=0 $ second half
 
 * regenerative latch, resets high while P_LATCH is low
 xml0 lat_tail P_LATCH VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ clocked tail, fast start of regeneration
-xml1 lat_x1 prep lat_tail VSS sg13_hv_nmos w=4u l=0.9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.6 um2: 5 mV sigma, divided by the preamp gain
-xml2 lat_x2 pren lat_tail VSS sg13_hv_nmos w=4u l=0.9u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 3.6 um2: 5 mV sigma, divided by the preamp gain
-xml3 latn latp lat_x1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cross-coupled NMOS, 1.8 um2 for matching
-xml4 latp latn lat_x2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cross-coupled NMOS, 1.8 um2 for matching
-xml5 latn latp AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cross-coupled PMOS, 1.8 um2 for matching
-xml6 latp latn AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cross-coupled PMOS, 1.8 um2 for matching
+xml1 lat_x1 prep lat_tail VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short L for speed, offset divided by the preamp gain
+xml2 lat_x2 pren lat_tail VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short L for speed, offset divided by the preamp gain
+xml3 latn latp lat_x1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cross-coupled NMOS
+xml4 latp latn lat_x2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cross-coupled NMOS
+xml5 latn latp AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cross-coupled PMOS
+xml6 latp latn AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ cross-coupled PMOS
 xml7 latn P_LATCH AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset switch
 xml8 latp P_LATCH AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset switch
 xml9 lat_x1 P_LATCH AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset switch, clears the internal node

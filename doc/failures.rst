@@ -113,12 +113,18 @@ Comparator kickback
 
 The regenerative latch of ``comp`` kicked the preamplifier outputs through the gate-drain capacitance of the large input pair, and B moved by 4.5 mV. A cascoded preamplifier and a smaller latch input pair brought the kickback to 0.48 mV at tt and 0.52 mV at ff, just past the 0.5 mV budget.
 
-With P_LATCH driven through ``lvlup`` the kickback rose to 0.556 mV at tt. The fall of the latch tail pulled the preamplifier outputs down by about 0.4 V, which reached the drains of the input pair through the undecoupled cascode gate line vcas. A 0.2 pF cap_cmim on vcas gave 0.135, 0.103 and 0.175 mV at tt, ss and ff. The resizing for matching (below) raised it to 0.301, 0.243 and 0.469 mV, and cascodes lengthened from 4u/0.45u to 6u/1u, with 0.4 pF on vcas, brought it to 0.13, 0.104 and 0.199 mV. The larger vcas capacitor adds about 180 ns to the comparator's wake-up.
+With P_LATCH driven through ``lvlup`` the kickback rose to 0.556 mV at tt. The fall of the latch tail pulled the preamplifier outputs down by about 0.4 V, which reached the drains of the input pair through the undecoupled cascode gate line vcas. A 0.2 pF cap_cmim on vcas gives 0.135, 0.103 and 0.175 mV at tt, ss and ff.
 
 Comparator offset with mismatch
 -------------------------------
 
-The first cut had an offset sigma of 2.2 mV over 30 seeds (3-sigma range -5.9 to 7.3 mV). About 1.5 mV came from the 44 um2 input pair, and the rest from the latch divided by a preamplifier gain of 11. Four 11u/4u fingers a side (176 um2), 240 kOhm loads for a gain of about 19, 4u/0.9u latch inputs and 4u cross-coupled devices bring the sigma to 0.87 mV, and the 3-sigma range to -2.45 to +2.77 mV. The decision time rose from 0.8 ns to 1.2 ns.
+The comparator has an offset sigma of 2.2 mV over 30 seeds at tt, a 3-sigma range of -5.9 mV to +7.3 mV against the 4 mV of ``comp_offset_mismatch``. About 1.5 mV comes from the 44 um2 input pair and the rest from the latch divided by a preamplifier gain of 11. The row is unmet after three attempts, each judged with ``comp_offset`` over 30 seeds and with ``sha_loop``, which hangs the comparator on B and VCM as the macro does:
+
+1. Four 11u/4u fingers a side (176 um2), 240 kOhm loads for a gain of about 19, 4u/0.9u latch inputs, 4u cross-coupled devices and 6u/1u cascodes. The sigma fell to 0.87 mV and the row was met, but the S/H hold error rose to 20 mV at tt, 31 mV at ss and 10 mV at ff. When B steps down by 2 V from a held 2.5 V to a 0.5 V residue, the large input pair kicks the common-source node from 0.86 V to 0.15 V, and the VCM-side device then draws about 210 fC from the 20 kOhm VCM tap while the node recovers through the 240 kOhm loads. VCM stands 19 mV high when the S/H takes its sample at F0.
+2. The same design with the input pair back at two 11u/2u fingers a side. The hold error was 0.57 mV at tt but 2.6 mV at ff, and the S/H gain at the high end 69.8 dB at tt.
+3. The large pair of attempt 1 with 2 pF of cap_cmim on the common-source node. The hold error was still 2.4 mV at tt.
+
+The comparator keeps the first design with its decoupled cascode bias (commit "Drive the comparator latch and the buffer switches through lvlup"), with which every other row of the comparator and of the S/H is met. A lower-impedance VCM for the comparator, or a clamp on the common-source node, would be the remedy.
 
 Comparator offset read from a ramp
 ----------------------------------
