@@ -202,3 +202,8 @@ Hold step from the top plate beside the summing node
 
 On the first extraction with S4 dummies the hold step depended on the held sample, about +1.0 mV for the low residues and -0.5 mV for the high ones at tt, and up to +1.75 mV at ff. The Metal3 tracks of x and of the 2C top plates ran side by side for 62 um with 11.8 fF between them, so in hold the floating top plate carried the S6 kick on the far plate to x. A VSS track between the two, the x track nearer the switch row and Metal2 shields between the S7 stubs cut that coupling to 1.64 fF, of which 1.24 fF is the 2C plates beside the feedback plate. With the S7 NMOS dummy re-centred at 0.49 um on the extraction, the hold step is -0.12 to +0.04 mV at tt, -0.15 to -0.05 mV at ss and -0.13 to +0.13 mV at ff.
 
+Crossings of the ranges
+-----------------------
+
+The first ``make crossings`` failed ``sha_loop`` at all five crossings, with hold errors of 0.9 mV to 21 mV, and a run at the sign-off corners then failed too. The cause was the comparator's large input pair (see "Comparator offset with mismatch"), and the S/H rows met again at tt, ss and ff with the comparator returned to its first design. On commit 8cc2c41 two cases still miss. ``sha_loop`` at the hot crossings with AVDD at 3.0 V (ss_hot and ff_hot_low) reads 2.06 mV and 3.96 mV of hold error and 55 dB and 51 dB of gain at the high end, and ``amp_gain`` at ff_hot_low reads a hold step of -0.51 mV. Both stand in ``signoff/pending`` as listed misses, with the table in ``doc/crossings.rst``.
+
