@@ -32,6 +32,15 @@ def read_rows(name):
     return rows
 
 
+def extracted_cells(run, bench):
+    """Cells that a bench simulated from a layout extraction, from the netlists of the run."""
+    extracted = {path.name[: -len(".spice")] for path in (run / "netlists").glob("*.spice") if not path.name.endswith(".schematic.spice")}
+    used = set()
+    for cells in (run / "spec" / bench).glob("*/cells.spice"):
+        used |= {line.split()[1] for line in cells.read_text().splitlines() if line.lower().startswith(".subckt ")}
+    return sorted(used & extracted)
+
+
 def run_seconds(folder):
     """Wall time of one run, from its deck to its last log. Each run is one ngspice thread on its own core."""
     deck = folder / "run.sp"
@@ -69,7 +78,8 @@ def main():
             else:
                 cells.append(f"{min(numbers):.5g} to {max(numbers):.5g}")
         measured = [value for numbers in per_corner.values() for value in numbers]
-        where = " and ".join(sorted(source.get(name, {"schematic"})))
+        drawn = extracted_cells(run, row["figure"].split(".")[0])
+        where = f"extracted {', '.join(drawn)}" if drawn else " and ".join(sorted(source.get(name, {"schematic"})))
         if not measured:
             status = "not built"
         elif all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for value in measured):

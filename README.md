@@ -23,7 +23,76 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one run of `.ci/run` on a clean clone of commit 8cc2c41 on 2026-12-24, which ran `make test` (64 passed), `signoff run signoff/adc.toml` (SIGNOFF OPEN, 24 of 35 spec items passed, every failing item listed in `signoff/pending`) and `signoff run signoff/amp.toml` (SIGNOFF PASS) in 22 minutes on 8 cores. The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and 3-sigma rows give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic.
+
+| row | figure | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| conversion | conversion.error_lsb | >= -1 and <= 1 LSB | -0.5 to 0 | -0.5 to 0 | -0.5 to 0 | met on the extracted amp |
+| function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4268 to 0.4268 |  |  | met on the extracted amp |
+| wakeup | wakeup.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp |
+| wakeup_1us | wakeup_fast.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp (stretch) |
+| bias_startup | bias_startup.settle_us | <= 1 us | 0.29378 | 0.30922 | 0.28517 | met on the schematic |
+| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.058968 to 0.059269 | met on the extracted amp |
+| active_power | conversion.active_mw | <= 1.6 mW | 1.4123 |  |  | met on the extracted amp |
+| amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
+| amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9966 to 2.0025 |  |  | met on the extracted amp |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.52 to 97.43 | 77.78 to 99.44 | 75.05 to 97.15 | met on the extracted amp |
+| sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 64.89 to 83.18 | 66.02 to 84.36 | 63.25 to 81.84 | met on the schematic |
+| refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 63.6 to 86.27 | 65.35 to 90.79 | 60.47 to 82.46 | met on the schematic |
+| enob | model_enob.enob_bits | >= 7.3 bit |  |  |  | not built |
+| enob_stretch | model_enob.enob_bits | >= 7.7 bit |  |  |  | not built (stretch) |
+| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV |  |  |  | not built |
+| logic_bench | logic_bench.failures | <= 0 |  |  |  | not built |
+| logic_reset | logic_reset.unknown_outputs | <= 0 |  |  |  | not built |
+| flow_violations | flow.route_violations | <= 0 |  |  |  | not built |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 ns |  |  |  | not built |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  | not built |
+| wakeup_start | wakeup.first_sample_us | >= 1.75 and <= 2.15 us | 2.1232 | 2.1235 | 2.1231 | met on the extracted amp |
+| wakeup_fast_start | wakeup_fast.first_sample_us | >= 0.75 and <= 1.15 us | 1.1232 | 1.1235 | 1.1231 | met on the extracted amp |
+| comp_decision | comp_check.decision_ns | <= 20 ns | 0.724 to 0.829 | 0.757 to 0.874 | 0.74 to 0.84 | met on the schematic |
+| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | -0.009657 | -0.009658 | -0.0096335 | met on the schematic |
+| comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.135 | 0.103 | 0.175 | met on the schematic |
+| lvlup_delay | shifters.lvlup_delay_ns | <= 15 ns | 2.1252 | 2.5488 | 1.8859 | met on the schematic |
+| lvldn_delay | shifters.lvldn_delay_ns | <= 10 ns | 1.1172 | 1.4246 | 0.97846 | met on the schematic |
+| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.4925 | 0.415 | 0.583 | met on the schematic |
+| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.701 | 73.89 | 74.152 | met on the schematic |
+| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.613 | 71.371 | 73.07 | met on the schematic |
+| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.116 | -0.1461 | -0.131 | met on the extracted amp |
+| refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.001 to 0.002 | 0 to 0.003 | 0.003 to 0.027 | met on the schematic |
+| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.078 | 0.0125 | 0.082 | met on the extracted amp |
+| amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -4.4688 to 4.6453 |  |  | unmet on the extracted amp |
+| comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.9001 to 7.3288 |  |  | unmet on the schematic |
+| refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -3.224 to 3.4693 |  |  | unmet on the schematic |
+| refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -6.3584 to 6.7722 |  |  | unmet on the schematic |
+
+| bench | run time at tt (s), one ngspice thread |
+|---|---|
+| amp_gain | 91 |
+| amp_loop | 116 |
+| amp_offset | 17 |
+| bias_startup | 2 |
+| comp_check | 65 |
+| conversion | 326 |
+| function | 767 |
+| refbuf_loop | 45 |
+| sha_loop | 118 |
+| shifters | 3 |
+| wakeup | 117 |
+| wakeup_fast | 119 |
+
+The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clean, the planted layout fault caught by LVS):
+
+| row | figure | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
+
+The run times are wall-clock seconds from a deck to its last log in the same run, each run being one single-threaded ngspice while the other corners and samples ran beside it on the 8 cores, so they stand for the CPU time of the bench at tt (the 30 mismatch samples are not included).
+
+Note these limits of the figures:
+- The control logic runs in d_cosim and draws no current, so `active_mw` and `supply_ua` count the analog part and the level shifters only.
+- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure.
+- At the crossings of the ranges (`doc/crossings.rst`, from `make crossings` on the same commit) the S/H misses its hold-error and high-end gain rows at 105 C with AVDD at 3.0 V, and the amplifier hold step reads -0.51 mV at ff, 3.0 V, 105 C. Both are listed in `signoff/pending`.
+- The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
 
 ## Running it
 
