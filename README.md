@@ -110,7 +110,7 @@ To run the tests:
 make test
 ```
 
-`make test` builds the control logic into two d_cosim libraries with Verilator (`build/cosim/wake7` and `build/cosim/wake3`), draws the amplifier into `build/layout/amp.gds`, runs the project's own rule scripts on it (`make rules`), installs pytest if it is missing, and runs `tests/`. `make coupling` extracts the drawn amplifier with `signoff extract` and bounds the coupling of its summing node. `make signoff` runs `signoff run signoff/adc.toml`, which simulates every bench at the tt, ss and ff corners of `signoff/adc.limits.toml` and judges each row. `signoff run signoff/amp.toml` judges the drawn amplifier (DRC, LVS, extraction and its gain row). `.ci/run` does all of these on a clean clone and prints `signoff/pending`.
+`make test` builds the control logic into two d_cosim libraries with Verilator (`build/cosim/wake7` and `build/cosim/wake3`), draws the amplifier into `build/layout/amp.gds`, runs the project's own rule scripts on it (`make rules`), installs pytest if it is missing, and runs `tests/`. `make coupling` extracts the drawn amplifier with `signoff extract` and bounds the coupling of its summing node. `make signoff` runs `signoff run signoff/adc.toml`, which simulates every bench at the tt, ss and ff corners of `signoff/adc.limits.toml` and judges each row. `signoff run signoff/amp.toml` judges the drawn amplifier (DRC, LVS, extraction and its gain row). `.ci/run` runs `make test`, `make coupling` and `signoff run` on every configuration in `signoff/` on a clean clone, and prints `signoff/pending`.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`), outside CI, and writes `doc/crossings.rst`. `make plots` redraws `doc/amp_layout.png`.
 
