@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the blocks were designed and integrated, with its cause and the fix that was made.
+Each entry is a failure met while the blocks were designed and integrated, with its cause and the fix that was made. Unless an entry names another run, its figures come from ``signoff sim signoff/adc.toml BENCH --corner CORNER`` runs of the bench that the entry names, made on the project as it stood at that entry, and the figures of the drawn amplifier come from the same runs on its extraction.
 
 Bias start-up held on
 ---------------------
