@@ -2,7 +2,7 @@
 
 ROOT := $(abspath .)
 COSIM := build/cosim
-RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv
+RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv rtl/adc_sequencer.sv rtl/adc_clock_gate.sv
 JOBS ?= $(shell nproc)
 
 .PHONY: all cosim layout rules coupling tables test signoff convert crossings plots clean

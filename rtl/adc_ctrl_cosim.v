@@ -24,6 +24,7 @@ module adc_ctrl_cosim #(
       .p_amp    (outputs[12]),
       .p_latch  (outputs[11]),
       .pd_ana   (outputs[10]),
+      .core_off (),
       .ready    (outputs[9]),
       .done     (outputs[8]),
       .dout     (outputs[7:0])

@@ -1,0 +1,15 @@
+// adc8 clock gate on the kit's cell
+
+module adc_clock_gate (
+    input  clk,
+    input  enable,
+    output gclk
+);
+
+  sg13g2_lgcp_1 cell (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gclk)
+  );
+
+endmodule
