@@ -63,7 +63,7 @@ rcstop cstop vcm_src 100
 ccomp bcs 0 20f
 
 .tran 0.5n 8200n
-.save v(res)
+.save v(res) v(vsh)
 
 .control
 run
@@ -87,6 +87,33 @@ meas tran n4 find v(res) at=6125n > /dev/null
 meas tran r5 find v(res) at=6825n > /dev/null
 meas tran h5 find v(res) at=6875n > /dev/null
 meas tran n5 find v(res) at=7125n > /dev/null
+
+* print each bit's settling for the model: residue 100 ns and 200 ns into amplify, at F3 and at the next F0
+let k = 0
+repeat 6
+  let t_f2 = 1625n + k*1000n
+  let t_a = t_f2 + 100n
+  meas tran early find v(res) at=$&t_a > /dev/null
+  let t_b = t_f2 + 200n
+  meas tran late find v(res) at=$&t_b > /dev/null
+  let t_c = t_f2 + 250n
+  meas tran held find v(res) at=$&t_c > /dev/null
+  let t_d = t_f2 + 500n
+  meas tran next find v(res) at=$&t_d > /dev/null
+  let t_s = t_f2 - 5n
+  meas tran sample find v(vsh) at=$&t_s > /dev/null
+  let rise_a = (late - early)*1e6
+  let rise_b = (held - late)*1e6
+  let step = (next - held)*1e6
+  echo "model bit $&k: sample $&sample residue $&held moves $&rise_a $&rise_b $&step uV"
+  let k = k + 1
+end
+
+* take the steepest slope of the two full-scale steps
+let slope = deriv(v(res))
+meas tran rise max slope from=2625n to=2875n > /dev/null
+meas tran fall min slope from=5625n to=5875n > /dev/null
+echo "model slew: $&rise $&fall V/s"
 
 * form the gain from mid-scale to each level
 let g1 = abs((r1 - r0) / (0.5 - 1))

@@ -26,7 +26,7 @@ xhi avdd 0 taph vxh vxh ib_hi pd pd_b refbuf_hi
 op
 let lo = (v(vxl) - v(tapl))*1e3
 let hi = (v(vxh) - v(taph))*1e3
-echo "refbuf_offset: VXL $&v(vxl) V at tap $&v(tapl) V, VXH $&v(vxh) V at tap $&v(taph) V"
+echo "refbuf_offset: VXL $&v(vxl) V at tap $&v(tapl) V, VXH $&v(vxh) V at tap $&v(taph) V, VCM $&v(vcm) V"
 echo "lo_offset_mv = $&lo"
 echo "hi_offset_mv = $&hi"
 .endc

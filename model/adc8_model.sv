@@ -42,26 +42,39 @@ module adc8_model #(
 
   // Set one parameter by name
   function automatic void set_parameter(string name, real value);
-    case (name)
-      "vcm": vcm = value;
-      "vxl": vxl = value;
-      "vxh": vxh = value;
-      "sha_gain": sha_gain = value;
-      "sha_offset": sha_offset = value;
-      "sha_noise": sha_noise = value;
-      "comp_offset": comp_offset = value;
-      "comp_noise": comp_noise = value;
-      "amp_gain": amp_gain = value;
-      "amp_offset": amp_offset = value;
-      "amp_tau": amp_tau = value;
-      "amp_slew": amp_slew = value;
-      "amp_reset_noise": amp_reset_noise = value;
-      "amp_noise": amp_noise = value;
-      "hold_step": hold_step = value;
-      "seed": noise_state = 64'h2545_f491_4f6c_dd1d ^ longint'(value);
-      default: $fatal(1, "adc8_model: unknown parameter %s", name);
-    endcase
+    if (name == "vcm") vcm = value;
+    else if (name == "vxl") vxl = value;
+    else if (name == "vxh") vxh = value;
+    else if (name == "sha_gain") sha_gain = value;
+    else if (name == "sha_offset") sha_offset = value;
+    else if (name == "sha_noise") sha_noise = value;
+    else if (name == "comp_offset") comp_offset = value;
+    else if (name == "comp_noise") comp_noise = value;
+    else if (name == "amp_gain") amp_gain = value;
+    else if (name == "amp_offset") amp_offset = value;
+    else if (name == "amp_tau") amp_tau = value;
+    else if (name == "amp_slew") amp_slew = value;
+    else if (name == "amp_reset_noise") amp_reset_noise = value;
+    else if (name == "amp_noise") amp_noise = value;
+    else if (name == "hold_step") hold_step = value;
+    else if (name == "seed") noise_state = 64'h2545_f491_4f6c_dd1d ^ longint'(value);
+    else $fatal(1, "adc8_model: unknown parameter %s", name);
   endfunction
+
+  // Read name and value pairs, one a line
+  task automatic load_parameters(string file);
+    int handle, fields;
+    string name;
+    real value;
+    handle = $fopen(file, "r");
+    if (handle == 0) $fatal(1, "adc8_model: cannot read %s", file);
+    while (!$feof(handle)) begin
+      fields = $fscanf(handle, "%s %f\n", name, value);
+      if (fields == 2) set_parameter(name, value);
+      else if (fields > 0) $fatal(1, "adc8_model: garbled line in %s", file);
+    end
+    $fclose(handle);
+  endtask
 
   // Draw a uniform number in (0, 1) from a xorshift generator
   function automatic real uniform();

@@ -39,7 +39,7 @@ module adc8_model_tb;
   string parameter_file, code_file, mode;
   int count, bin, warmup;
   real amplitude, low, high, time_zero;
-  int parameter_handle, code_handle, written, skipped;
+  int code_handle, written, skipped;
   initial begin
     if (!$value$plusargs("params=%s", parameter_file)) parameter_file = "";
     if (!$value$plusargs("codes=%s", code_file)) $fatal(1, "adc8_model_tb: +codes=FILE is required");
@@ -51,23 +51,13 @@ module adc8_model_tb;
     if (!$value$plusargs("high=%f", high)) high = 2.51;
     warmup = 2;
     if (mode != "sine" && mode != "ramp") $fatal(1, "adc8_model_tb: unknown mode %s", mode);
-  end
 
-  // Load the block parameters
-  initial begin
-    string name;
-    real value;
-    int fields;
-    if (parameter_file != "") begin
-      parameter_handle = $fopen(parameter_file, "r");
-      if (parameter_handle == 0) $fatal(1, "adc8_model_tb: cannot read %s", parameter_file);
-      while (!$feof(parameter_handle)) begin
-        fields = $fscanf(parameter_handle, "%s %f\n", name, value);
-        if (fields == 2) model.set_parameter(name, value);
-        else if (fields > 0) $fatal(1, "adc8_model_tb: garbled line in %s", parameter_file);
-      end
-      $fclose(parameter_handle);
-    end
+    // Load the block parameters and open the record
+    if (parameter_file != "") model.load_parameters(parameter_file);
+    code_handle = $fopen(code_file, "w");
+    if (code_handle == 0) $fatal(1, "adc8_model_tb: cannot write %s", code_file);
+    written = 0;
+    skipped = 0;
   end
 
   // Run the clock
@@ -100,17 +90,12 @@ module adc8_model_tb;
 
   // Stop a record that does not finish
   initial begin
+    #1.0;
     #((count + warmup + 10) * SAMPLE_NS);
     $fatal(1, "adc8_model_tb: only %0d of %0d codes after %0d conversion times", written, count, count + warmup + 10);
   end
 
   // Write each code after the warm-up
-  initial begin
-    code_handle = $fopen(code_file, "w");
-    if (code_handle == 0) $fatal(1, "adc8_model_tb: cannot write %s", code_file);
-    written = 0;
-    skipped = 0;
-  end
   always @(posedge clk) begin
     if (done) begin
       if (skipped < warmup) skipped++;

@@ -6,7 +6,7 @@ module adc_clock_gate (
     output gclk
 );
 
-  sg13g2_lgcp_1 cell (
+  sg13g2_lgcp_1 gate (
       .CLK (clk),
       .GATE(enable),
       .GCLK(gclk)

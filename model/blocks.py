@@ -1,0 +1,168 @@
+# Block runs for the model
+"""Compose block decks with the corner's header and netlist, run them, and turn their prints into parameters."""
+import math
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\.sp\s*$", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+class BlockError(Exception):
+    """A block run that can't give its parameters."""
+
+
+def expand(path):
+    """Return the lines of a deck with its includes inlined, less the cells that the netlist brings."""
+    lines = []
+    folder = os.path.dirname(path)
+    with open(path) as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if CELL_INCLUDE.match(line):
+                continue
+            match = INCLUDE.match(line)
+            if match and not match.group(1).startswith("/"):
+                lines.extend(expand(os.path.normpath(os.path.join(folder, match.group(1)))))
+                continue
+            lines.append(line.replace("$ROOT", ROOT))
+    return lines
+
+
+def compose(deck):
+    """Return one runnable deck: title, the corner's header and netlist, then the deck without its title."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BlockError(f"{error.args[0]} is not set, so the corner is unknown") from error
+    body = expand(deck)
+    body = [line for line in body[1:] if line.strip().lower() != ".end"]
+    title = f"* {os.path.basename(deck)} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
+
+
+def run(deck, workdir):
+    """Run one deck in its own folder of workdir and return its log."""
+    name = os.path.splitext(os.path.basename(deck))[0]
+    folder = os.path.join(workdir, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(compose(os.path.join(ROOT, deck)))
+    print(f"blocks: running {deck} in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise BlockError(f"{deck} failed (exit {result.returncode}): {errors[:3]}")
+    return log
+
+
+def lines_with(log, pattern, count, deck):
+    """Return the match groups of every line that matches, and fail unless there are exactly count."""
+    found = [match.groups() for match in re.finditer(pattern, log, re.MULTILINE)]
+    if len(found) != count:
+        raise BlockError(f"{deck}: {len(found)} lines match {pattern!r}, {count} expected")
+    return [[float(value) for value in groups] for groups in found]
+
+
+def fit_line(xs, ys):
+    """Return slope and intercept of the least-squares line."""
+    count = len(xs)
+    mean_x = sum(xs) / count
+    mean_y = sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise BlockError("no spread in the levels of a fit")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def sha_parameters(log):
+    """S/H gain and offset from the held levels of sha_loop, inputs and residues together."""
+    pattern = rf"^sample {NUMBER} V: error {NUMBER} mV; residue {NUMBER} V: error {NUMBER} mV"
+    rows = lines_with(log, pattern, 5, "sha_loop")
+    inputs = [row[0] for row in rows] + [row[2] for row in rows]
+    held = [row[0] + row[1] / 1e3 for row in rows] + [row[2] + row[3] / 1e3 for row in rows]
+    gain, intercept = fit_line([value - 1.5 for value in inputs], held)
+    return {"sha_gain": gain, "sha_offset": intercept - 1.5}
+
+
+def comp_parameters(log):
+    (offset,), = lines_with(log, rf"^offset_mv = {NUMBER}", 1, "comp_offset")
+    return {"comp_offset": offset / 1e3}
+
+
+def reference_parameters(log):
+    pattern = rf"^refbuf_offset: VXL {NUMBER} V at tap {NUMBER} V, VXH {NUMBER} V at tap {NUMBER} V, VCM {NUMBER} V"
+    (vxl, _, vxh, _, vcm), = lines_with(log, pattern, 1, "refbuf_offset")
+    return {"vxl": vxl, "vxh": vxh, "vcm": vcm}
+
+
+def settling(first, second, held):
+    """Return tau in ns and the settled value of a single-pole tail that moves first from 100 ns to 200 ns and
+    second from 200 ns to 250 ns of amplify."""
+    if first == 0 or second == 0 or (first > 0) != (second > 0) or abs(first) <= abs(second):
+        return None
+    ratio = first / second
+    x = (1 + math.sqrt(1 + 4 * ratio)) / (2 * ratio)
+    if not 0 < x < 1:
+        return None
+    return -50.0 / math.log(x), held + second * x / (1 - x)
+
+
+def amp_parameters(log):
+    """G2A gain, offset, settling and held-residue step from the model lines of amp_gain."""
+    pattern = rf"^model bit {NUMBER}: sample {NUMBER} residue {NUMBER} moves {NUMBER} {NUMBER} {NUMBER} uV"
+    rows = lines_with(log, pattern, 6, "amp_gain")
+    (rise, fall), = lines_with(log, rf"^model slew: {NUMBER} {NUMBER} V/s", 1, "amp_gain")
+    references = [1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
+    taus, finals, steps, inputs = [], [], [], []
+    for (_, sample, held, first, second, step), reference in zip(rows, references):
+        tail = settling(first * 1e-6, second * 1e-6, held) if abs(sample - reference) > 0.2 else None
+        if tail:
+            taus.append(tail[0])
+            finals.append(tail[1])
+        else:
+            finals.append(held)
+        inputs.append(sample - reference)
+        steps.append(step * 1e-6)
+    if len(taus) < 2:
+        raise BlockError(f"amp_gain: only {len(taus)} steps show a single-pole tail")
+    slope, intercept = fit_line(inputs, finals)
+    return {
+        "amp_gain": -slope,
+        "amp_offset": intercept - 1.5,
+        "amp_tau": sorted(taus)[len(taus) // 2],
+        "amp_slew": min(abs(rise), abs(fall)) * 1e-9,
+        "hold_step": sum(steps) / len(steps),
+    }
+
+
+def noise_parameters(log):
+    """Noise estimates from the .noise deck, referred to where the model adds them."""
+    values = {}
+    for name in ("sha_sample", "amp_reset", "comp_output", "comp_gain"):
+        (value,), = lines_with(log, rf"^model noise {name} {NUMBER}", 1, "noise")
+        if not value > 0:
+            raise BlockError(f"noise: {name} is {value}, not a positive figure")
+        values[name] = value
+    # The charge fixed at X reaches RES with the noise gain 1 + 2C/C = 3. Amplify leaves X without a DC path for
+    # .noise, so the held residue takes the same estimate.
+    return {
+        "sha_noise": values["sha_sample"],
+        "amp_reset_noise": 3 * values["amp_reset"],
+        "amp_noise": 3 * values["amp_reset"],
+        "comp_noise": values["comp_output"] / values["comp_gain"],
+    }
+
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9g}\n")

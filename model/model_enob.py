@@ -1,0 +1,85 @@
+# Model ENOB at one corner
+"""Measure the block parameters at the corner, run the model on a coherent sine and a ramp, and print enob_bits.
+
+Run by signoff as a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR name the corner's runs.
+"""
+import argparse
+import os
+import sys
+
+from measure import linearity, spectrum
+
+from . import blocks, record
+
+DECKS = {
+    "sha": "benches/sha_loop.sp",
+    "comp": "benches/comp_offset.sp",
+    "reference": "benches/refbuf_offset.sp",
+    "amp": "benches/amp_gain.sp",
+    "noise": "model/decks/noise.sp",
+}
+POINTS = 2048
+BIN = 1021
+AMPLITUDE = 0.98
+RAMP_CODES = 8192
+SEED = 1
+
+
+def measure_parameters(workdir):
+    """Run each block deck at the corner and collect the model's parameters."""
+    logs = {name: blocks.run(deck, workdir) for name, deck in DECKS.items()}
+    parameters = {}
+    parameters.update(blocks.reference_parameters(logs["reference"]))
+    parameters.update(blocks.sha_parameters(logs["sha"]))
+    parameters.update(blocks.comp_parameters(logs["comp"]))
+    parameters.update(blocks.amp_parameters(logs["amp"]))
+    parameters.update(blocks.noise_parameters(logs["noise"]))
+    parameters["seed"] = SEED
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--parameters", help="use this parameter file instead of running the block decks")
+    args = parser.parse_args(argv)
+    if not args.workdir:
+        print("model_enob: no working folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    workdir = os.path.abspath(args.workdir)
+    os.makedirs(workdir, exist_ok=True)
+    try:
+        # Measure the blocks, or read a parameter file
+        if args.parameters:
+            parameter_file = os.path.abspath(args.parameters)
+        else:
+            parameters = measure_parameters(workdir)
+            parameter_file = os.path.join(workdir, "model_parameters.txt")
+            blocks.write_parameters(parameter_file, parameters)
+        with open(parameter_file) as handle:
+            for line in handle:
+                print(f"parameter {line.strip()}")
+
+        # Convert the coherent sine and the ramp
+        program = record.build("adc8_model_tb", workdir)
+        sine_file = os.path.join(workdir, "sine_codes.txt")
+        ramp_file = os.path.join(workdir, "ramp_codes.txt")
+        common = [f"+params={parameter_file}"]
+        record.simulate(program, common + [f"+codes={sine_file}", "+mode=sine", f"+count={POINTS}", f"+bin={BIN}",
+                                           f"+amplitude={AMPLITUDE}"], workdir)
+        record.simulate(program, common + [f"+codes={ramp_file}", "+mode=ramp", f"+count={RAMP_CODES}"], workdir)
+
+        # Score the records
+        sinad = spectrum.analyse(spectrum.read_codes(sine_file, POINTS), BIN)
+        dnl, inl = linearity.dnl_inl(spectrum.read_codes(ramp_file))
+    except (blocks.BlockError, spectrum.RecordError) as error:
+        print(f"model_enob: {error}", file=sys.stderr)
+        return 1
+    print(f"sine of {POINTS} points in bin {BIN} at {AMPLITUDE} V amplitude: SINAD {sinad:.3f} dB")
+    print(f"ramp of {RAMP_CODES} conversions: worst DNL {max(dnl, key=abs):+.4f} LSB, worst INL {max(inl, key=abs):+.4f} LSB")
+    print(f"enob_bits = {spectrum.enob(sinad):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
