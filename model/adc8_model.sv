@@ -150,7 +150,10 @@ module adc8_model #(
   end
 
   // Decide on the held sample
+  // P_LATCH rises on the same edge as S1 opens, so the decision waits 1 ns for the new sample in any
+  // process order. The logic stores it a half-clock later.
   always @(posedge p_latch) begin
+    #1;
     decision = held + comp_noise * gaussian() >= vcm + comp_offset;
   end
 
