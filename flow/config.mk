@@ -1,5 +1,4 @@
-# adc8: OpenROAD-flow-scripts configuration of the control logic (adc_ctrl) on ihp-sg13g2
-# Read by the stock flow: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk (flow/run_flow.sh does it).
+# adc8 control logic flow settings
 
 # This folder, wherever the flow is started from
 ifeq ($(origin ADC8_FLOW), undefined)
@@ -11,13 +10,10 @@ export DESIGN_NAME     = adc_ctrl
 export DESIGN_NICKNAME = adc_ctrl
 export PLATFORM        = ihp-sg13g2
 
-# The clock gate comes from the kit's mapped copy, never the behavioural latch. Its instance is named
-# 'cell', a keyword of Verilog-2001 and SystemVerilog, so run_flow.sh hands slang a run-time copy
-# between `begin_keywords "1364-2001-noconfig"` and `end_keywords (ADC8_CLOCK_GATE).
-ADC8_CLOCK_GATE ?= $(ADC8_ROOT)/rtl/sg13g2/adc_clock_gate.v
+# The clock gate comes from the kit's mapped copy, never the behavioural latch
 export VERILOG_FILES = $(ADC8_ROOT)/rtl/adc_ctrl.sv \
                        $(ADC8_ROOT)/rtl/adc_sequencer.sv \
-                       $(ADC8_CLOCK_GATE)
+                       $(ADC8_ROOT)/rtl/sg13g2/adc_clock_gate.v
 # SystemVerilog (functions with return, always_ff) needs Yosys's slang front end
 export SYNTH_HDL_FRONTEND = slang
 

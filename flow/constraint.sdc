@@ -1,4 +1,4 @@
-# adc8: constraints of the control logic (adc_ctrl) for the OpenROAD flow
+# adc8 control logic constraints
 # Read twice: by the flow before the clock tree, and by post_cts.tcl once it is built
 # (::clock_tree_built = 1), when the port budgets move to the tree's mean arrival.
 current_design adc_ctrl

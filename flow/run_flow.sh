@@ -1,10 +1,5 @@
 #!/usr/bin/env bash
-# adc8: the kit's stock OpenROAD flow on the control logic, RTL to detailed route and the final timing
-#
-#   flow/run_flow.sh [OUT]     OUT: the work folder (default $SIGNOFF_DIR, else build/flow)
-#
-# Prints route_violations, setup_slack_ns and hold_slack_ns read from the flow's own reports,
-# and exits non-zero when the flow fails or a report can't be read.
+# adc8 control logic through the stock OpenROAD flow
 set -euo pipefail
 
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
@@ -25,12 +20,6 @@ rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/src" "$out
 export WORK_HOME="$out"
 # Yosys's abc hangs on a long TMPDIR without a terminal
 export TMPDIR=/tmp
-# The mapped clock gate names its instance 'cell', a keyword to slang: read it as Verilog-2001 without configs
-mkdir -p "$out/src"
-gate="$out/src/adc_clock_gate.v"
-{ echo '`begin_keywords "1364-2001-noconfig"'; cat "$root/rtl/sg13g2/adc_clock_gate.v"; echo '`end_keywords'; } >"$gate"
-export ADC8_CLOCK_GATE="$gate"
-
 log="$out/flow.log"
 start=$(date +%s)
 if ! (cd "$out" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$out" \
