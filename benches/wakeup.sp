@@ -15,7 +15,11 @@ vstart start_src 0 {dvdd}
 
 .control
 save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xadc.xcore.vxl) v(xadc.xcore.vxh) v(xadc.xcore.vcm) v(xadc.xcore.vsh) v(xadc.xcore.res) i(vavdd)
 run
 wrdata wakeup.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+
+* keep the analog start-up for the datasheet
+wrdata wakeup_analog.txt v(pd) v(xadc.xcore.vxl) v(xadc.xcore.vxh) v(xadc.xcore.vcm) v(xadc.xcore.vsh) v(xadc.xcore.res) i(vavdd)
 .endc
 .end

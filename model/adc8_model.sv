@@ -38,6 +38,7 @@ module adc8_model #(
   real amp_reset_noise = 0.0;
   real amp_noise = 0.0;
   real hold_step = 0.0;
+  real kick_share = 0.0;
   longint unsigned noise_state = 64'h2545_f491_4f6c_dd1d;
 
   // Set one parameter by name
@@ -57,6 +58,7 @@ module adc8_model #(
     else if (name == "amp_reset_noise") amp_reset_noise = value;
     else if (name == "amp_noise") amp_noise = value;
     else if (name == "hold_step") hold_step = value;
+    else if (name == "kick_share") kick_share = value;
     else if (name == "seed") noise_state = 64'h2545_f491_4f6c_dd1d ^ longint'(value);
     else $fatal(1, "adc8_model: unknown parameter %s", name);
   endfunction
@@ -92,21 +94,33 @@ module adc8_model #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
   endfunction
 
+  // Error left of a G2A output step after a time
+  // The output slews while the error is larger than slew times tau, then settles with the single pole tau.
+  function automatic real unsettled(real step, real time_ns);
+    real size, direction, slewing_ns;
+    if (amp_tau <= 0.0) return 0.0;
+    size       = step < 0.0 ? -step : step;
+    direction  = step < 0.0 ? -1.0 : 1.0;
+    slewing_ns = (size - amp_slew * amp_tau) / amp_slew;
+    if (slewing_ns <= 0.0) return step * $exp(-time_ns / amp_tau);
+    if (slewing_ns >= time_ns) return step - direction * amp_slew * time_ns;
+    return direction * amp_slew * amp_tau * $exp(-(time_ns - slewing_ns) / amp_tau);
+  endfunction
+
   // Residue at the end of amplify, without noise
-  // The output leaves the reset level at F2 and heads for its final value, slewing while the error is larger than
-  // slew times tau, then settling with the single pole tau.
+  // The output leaves the reset level at F2 and heads for R = VCM + Vos - G (V - VX).
   function automatic real residue_of(real sample, logic bit_decision, real amplify_ns);
-    real reference, final_value, step, size, error, slewing_ns;
+    real reference, final_value;
     reference   = bit_decision ? vxh : vxl;
     final_value = vcm + amp_offset - amp_gain * (sample - reference);
-    step        = final_value - (vcm + amp_offset);
-    size        = step < 0.0 ? -step : step;
-    if (amp_tau <= 0.0) return final_value;
-    slewing_ns = (size - amp_slew * amp_tau) / amp_slew;
-    if (slewing_ns <= 0.0) error = step * $exp(-amplify_ns / amp_tau);
-    else if (slewing_ns >= amplify_ns) error = step - (step > 0.0 ? 1.0 : -1.0) * amp_slew * amplify_ns;
-    else error = (step > 0.0 ? 1.0 : -1.0) * amp_slew * amp_tau * $exp(-(amplify_ns - slewing_ns) / amp_tau);
-    return final_value - error;
+    return final_value - unsettled(final_value - (vcm + amp_offset), amplify_ns);
+  endfunction
+
+  // Residue that the S/H takes, from the held residue
+  // S2r joins the S/H bottom plate, still at the last sample, to RES at R0. RES takes a share of the difference
+  // and recovers until S1 opens.
+  function automatic real residue_taken(real last_sample, real held_value, real recovery_ns);
+    return held_value + hold_step + unsettled(kick_share * (last_sample - held_value), recovery_ns);
   endfunction
 
   // Control logic
@@ -136,16 +150,19 @@ module adc8_model #(
   assign lines = {p_trk, p_smp_in, p_smp_res, p_hld, p_rst, p_top, p_ref_hi, p_ref_lo, p_amp, p_latch};
 
   // Sample the input or the held residue when S1 opens
-  real held_residue = 1.5;
   initial begin
     held = 1.5;
     residue = 1.5;
     decision = 1'b0;
   end
+  realtime recovery_start = 0.0;
+  always @(posedge p_smp_res) recovery_start = $realtime;
   always @(negedge p_trk) begin
     if (!pd_ana) begin
       if (p_smp_in) held = vcm + sha_offset + sha_gain * (vin - vcm) + sha_noise * gaussian();
-      else if (p_smp_res) held = vcm + sha_offset + sha_gain * (held_residue - vcm) + sha_noise * gaussian();
+      else if (p_smp_res)
+        held = vcm + sha_offset + sha_gain * (residue_taken(held, residue, $realtime - recovery_start) - vcm)
+             + sha_noise * gaussian();
     end
   end
 
@@ -174,7 +191,6 @@ module adc8_model #(
     if (p_amp) begin
       residue = residue_of(held, amplify_decision, $realtime - amplify_start) + reference_noise
               + amp_noise * gaussian();
-      held_residue = residue + hold_step;
     end
   end
 

@@ -116,14 +116,39 @@ def settling(first, second, held):
     return -50.0 / math.log(x), held + second * x / (1 - x)
 
 
+def unsettled(step, time_ns, tau, slew):
+    """Error left of an output step after time_ns, slewing at slew V/ns and then settling with tau ns."""
+    if tau <= 0:
+        return 0.0
+    slewing = (abs(step) - slew * tau) / slew
+    if slewing <= 0:
+        return step * math.exp(-time_ns / tau)
+    if slewing >= time_ns:
+        return step - math.copysign(slew * time_ns, step)
+    return math.copysign(slew * tau * math.exp(-(time_ns - slewing) / tau), step)
+
+
+def fit_kick(kicks, moves, tau, slew, recovery_ns=125.0):
+    """Return the static hold step and the share of each S/H kick on RES that leave the measured moves."""
+    best = None
+    for index in range(10001):
+        share = index / 10000
+        left = [unsettled(share * kick, recovery_ns, tau, slew) for kick in kicks]
+        static = sum(move - error for move, error in zip(moves, left)) / len(moves)
+        spread = sum((move - static - error) ** 2 for move, error in zip(moves, left))
+        if best is None or spread < best[0]:
+            best = (spread, static, share)
+    return best[1], best[2]
+
+
 def amp_parameters(log):
-    """G2A gain, offset, settling and held-residue step from the model lines of amp_gain."""
+    """G2A gain, offset, settling, held-residue step and S/H kick share from the model lines of amp_gain."""
     pattern = rf"^model bit {NUMBER}: sample {NUMBER} residue {NUMBER} moves {NUMBER} {NUMBER} {NUMBER} uV"
     rows = lines_with(log, pattern, 6, "amp_gain")
     (rise, fall), = lines_with(log, rf"^model slew: {NUMBER} {NUMBER} V/s", 1, "amp_gain")
     references = [1.0, 1.0, 1.0, 2.0, 2.0, 2.0]
-    taus, finals, steps, inputs = [], [], [], []
-    for (_, sample, held, first, second, step), reference in zip(rows, references):
+    taus, finals, inputs = [], [], []
+    for (_, sample, held, first, second, _), reference in zip(rows, references):
         tail = settling(first * 1e-6, second * 1e-6, held) if abs(sample - reference) > 0.2 else None
         if tail:
             taus.append(tail[0])
@@ -131,16 +156,27 @@ def amp_parameters(log):
         else:
             finals.append(held)
         inputs.append(sample - reference)
-        steps.append(step * 1e-6)
-    if len(taus) < 2:
-        raise BlockError(f"amp_gain: only {len(taus)} steps show a single-pole tail")
+    if len(taus) >= 2:
+        tau, slew = sorted(taus)[len(taus) // 2], min(abs(rise), abs(fall)) * 1e-9
+    else:
+        # Without a tail the settled value is unknown, so the residue at 250 ns stands for gain and settling
+        print(f"blocks: amp_gain shows a single-pole tail in {len(taus)} steps, so the model takes the gain at "
+              "250 ns with no settling of its own")
+        tau, slew = 0.0, 1.0
+        finals = [row[2] for row in rows]
     slope, intercept = fit_line(inputs, finals)
+
+    # The S/H bottom plate, at the bit's sample, kicks RES at the next R0
+    kicks = [row[1] - row[2] for row in rows]
+    moves = [row[5] * 1e-6 for row in rows]
+    static, share = fit_kick(kicks, moves, tau, slew)
     return {
         "amp_gain": -slope,
         "amp_offset": intercept - 1.5,
-        "amp_tau": sorted(taus)[len(taus) // 2],
-        "amp_slew": min(abs(rise), abs(fall)) * 1e-9,
-        "hold_step": sum(steps) / len(steps),
+        "amp_tau": tau,
+        "amp_slew": slew,
+        "hold_step": static,
+        "kick_share": share,
     }
 
 

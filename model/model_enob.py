@@ -60,24 +60,29 @@ def main(argv=None):
             for line in handle:
                 print(f"parameter {line.strip()}")
 
-        # Convert the coherent sine and the ramp
+        # Convert the coherent sine and score it
         program = record.build("adc8_model_tb", workdir)
-        sine_file = os.path.join(workdir, "sine_codes.txt")
-        ramp_file = os.path.join(workdir, "ramp_codes.txt")
         common = [f"+params={parameter_file}"]
+        sine_file = os.path.join(workdir, "sine_codes.txt")
         record.simulate(program, common + [f"+codes={sine_file}", "+mode=sine", f"+count={POINTS}", f"+bin={BIN}",
                                            f"+amplitude={AMPLITUDE}"], workdir)
-        record.simulate(program, common + [f"+codes={ramp_file}", "+mode=ramp", f"+count={RAMP_CODES}"], workdir)
-
-        # Score the records
         sinad = spectrum.analyse(spectrum.read_codes(sine_file, POINTS), BIN)
-        dnl, inl = linearity.dnl_inl(spectrum.read_codes(ramp_file))
+        print(f"sine of {POINTS} points in bin {BIN} at {AMPLITUDE} V amplitude: SINAD {sinad:.3f} dB")
+        print(f"enob_bits = {spectrum.enob(sinad):.4f}")
+
+        # Convert the ramp for DNL and INL
+        # A ramp that misses an end code gives no DNL, which is said, but the ENOB above stands.
+        ramp_file = os.path.join(workdir, "ramp_codes.txt")
+        record.simulate(program, common + [f"+codes={ramp_file}", "+mode=ramp", f"+count={RAMP_CODES}"], workdir)
+        try:
+            dnl, inl = linearity.dnl_inl(spectrum.read_codes(ramp_file))
+            print(f"ramp of {RAMP_CODES} conversions: worst DNL {max(dnl, key=abs):+.4f} LSB, "
+                  f"worst INL {max(inl, key=abs):+.4f} LSB")
+        except spectrum.RecordError as error:
+            print(f"ramp of {RAMP_CODES} conversions gives no DNL: {error}")
     except (blocks.BlockError, spectrum.RecordError) as error:
         print(f"model_enob: {error}", file=sys.stderr)
         return 1
-    print(f"sine of {POINTS} points in bin {BIN} at {AMPLITUDE} V amplitude: SINAD {sinad:.3f} dB")
-    print(f"ramp of {RAMP_CODES} conversions: worst DNL {max(dnl, key=abs):+.4f} LSB, worst INL {max(inl, key=abs):+.4f} LSB")
-    print(f"enob_bits = {spectrum.enob(sinad):.4f}")
     return 0
 
 
