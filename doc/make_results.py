@@ -41,13 +41,26 @@ def extracted_cells(run, bench):
     return sorted(used & extracted)
 
 
+# Benches that simulate no transistors, and the models behind the model benches
+OWN_SOURCE = {
+    "logic_bench": "RTL and model in Verilator",
+    "logic_reset": "RTL in Icarus",
+    "flow": "stock OpenROAD flow",
+}
+MODEL_SOURCE = {
+    "model_enob": "model, with block parameters from",
+    "model_agreement": "model against the transistors, with",
+}
+
+
 def run_seconds(folder):
-    """Wall time of one run, from its deck to its last log. Each run is one ngspice thread on its own core."""
-    deck = folder / "run.sp"
-    if not deck.exists():
+    """Wall time of one run, from its deck or command to its last file. Each run is one thread on its own core."""
+    starts = [folder / "run.sp", folder / "command.log.cmd"]
+    start = next((path for path in starts if path.exists()), None)
+    if start is None:
         return None
-    last = max(path.stat().st_mtime for path in folder.iterdir())
-    return last - deck.stat().st_mtime
+    last = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
+    return last - start.stat().st_mtime
 
 
 def main():
@@ -78,8 +91,13 @@ def main():
             else:
                 cells.append(f"{min(numbers):.5g} to {max(numbers):.5g}")
         measured = [value for numbers in per_corner.values() for value in numbers]
-        drawn = extracted_cells(run, row["figure"].split(".")[0])
+        bench = row["figure"].split(".")[0]
+        drawn = extracted_cells(run, bench)
         where = f"extracted {', '.join(drawn)}" if drawn else " and ".join(sorted(source.get(name, {"schematic"})))
+        if bench in OWN_SOURCE:
+            where = OWN_SOURCE[bench]
+        elif bench in MODEL_SOURCE:
+            where = f"{MODEL_SOURCE[bench]} the {where}"
         if not measured:
             status = "not built"
         elif all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for value in measured):
