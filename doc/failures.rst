@@ -207,3 +207,23 @@ Crossings of the ranges
 
 The first ``make crossings`` failed ``sha_loop`` at all five crossings, with hold errors of 0.9 mV to 21 mV, and a run at the sign-off corners then failed too. The cause was the comparator's large input pair (see "Comparator offset with mismatch"), and the S/H rows met again at tt, ss and ff with the comparator returned to its first design. On commit 8cc2c41 two cases still miss. ``sha_loop`` at the hot crossings with AVDD at 3.0 V (ss_hot and ff_hot_low) reads 2.06 mV and 3.96 mV of hold error and 55 dB and 51 dB of gain at the high end, and ``amp_gain`` at ff_hot_low reads a hold step of -0.51 mV. Both stand in ``signoff/pending`` as listed misses, with the table in ``doc/crossings.rst``.
 
+
+Control logic leakage at the fast corner
+----------------------------------------
+
+The kit's flip-flop sg13g2_dfrbp_1, simulated from the kit's cell SPICE at ff, 105 C and 1.32 V (a plain ngspice deck with the kit's lv models), leaks 42 nA with Q low and 59 nA with Q high, and sg13g2_nand2_1 leaks 2.5 nA. The 49 flip-flops of the first control logic would therefore leak about 2.5 uA, against the 0.94 uA that the analog part leaves of the 1 uA power-down limit, and removing the 20 half-clock flip-flops would still leave about 1.5 uA. The logic was split into a small always-on slice (the clock gate, the two synchroniser flip-flops and the output clamps) and a sequencer that sits behind a supply switch, which opens while PD or RST_N is asserted. The sequencer stays in reset until the second clock edge after the release, so its supply has a full clock period to settle first.
+
+Model comparator decided on the old sample
+------------------------------------------
+
+P_LATCH rises on the same clock edge as S1 opens. In Verilator the model's comparator process ran before its sampling process, so each bit was decided on the previous sample, and the logic bench counted 12177 failures (507 of 510 codes wrong). Icarus ran the two processes in the other order and hid the race. The comparator now decides 1 ns after P_LATCH, which is far inside its 20 ns decision budget, and the logic bench reads 0 failures.
+
+Model residue read on the S7 edge
+---------------------------------
+
+The first agreement run read RES where P_TOP crosses half of AVDD. The S7 edge kicks RES by about 2 mV for 10 ns there, so every step read about +3 mV against the model (worst +3.65 mV at tt). RES is now read 3 ns before that crossing, at the end of amplify, where it has settled.
+
+Model held-residue step as one mean value
+-----------------------------------------
+
+The planted G2A bias fault (one mirror unit in place of five) gave a model ENOB of 7.74 bits at tt, because the model added the mean of the six held-residue steps of ``amp_gain`` to every residue. On the transistors the step depends on the kick that the S/H bottom plate gives RES at R0: -255 mV and +204 mV for the 2 V kicks, under 1 mV for the others. The model now takes a share of the kick (S/H bottom plate at the last sample against RES) and lets it recover with the G2A's own slew and tau until S1 opens, with the share and a static step fitted to the six steps. With the parameters of the same tt runs fitted again (``python3 -m model.model_enob --parameters``), the fault reads 3.97 bits and the sound design keeps 7.94 bits.

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # Results table from a sign-off run
-"""Print the README's results table from the spec tables and run folders of one sign-off run.
+"""Print the results tables from the spec tables and run folders of one sign-off run.
 
-Usage: python3 doc/make_results.py [RUN_FOLDER] [NAME] (default build/signoff/adc and adc), where NAME picks
-signoff/NAME.limits.toml and signoff/NAME.toml for the rows.
+Usage: python3 doc/make_results.py [RUN_FOLDER] [NAME] [--rst] (default build/signoff/adc and adc), where NAME picks
+signoff/NAME.limits.toml and signoff/NAME.toml for the rows, and --rst prints csv-tables for the datasheet.
 """
 import csv
 import pathlib
@@ -63,8 +63,24 @@ def run_seconds(folder):
     return last - start.stat().st_mtime
 
 
-def main():
-    run = ROOT / (sys.argv[1] if len(sys.argv) > 1 else "build/signoff/adc")
+def table(header, rows, style):
+    """Print one table, as Markdown for the README or as an RST csv-table for the datasheet."""
+    if style == "rst":
+        print(".. csv-table::")
+        print("   :header: " + ", ".join(f'"{cell}"' for cell in header))
+        print()
+        for row in rows:
+            print("   " + ", ".join(f'"{cell}"' for cell in row))
+    else:
+        print("| " + " | ".join(header) + " |")
+        print("|" + "---|" * len(header))
+        for row in rows:
+            print("| " + " | ".join(row) + " |")
+    print()
+
+
+def spec_rows(run, name):
+    """One line for each row of the specification: figure, limit, the values at each corner and the status."""
     values = run / "spec" / "values.csv"
     if not values.exists():
         sys.exit(f"make_results: {values} is missing")
@@ -76,9 +92,8 @@ def main():
             source.setdefault(entry["row"], set()).add(entry.get("netlist") or "schematic")
     pending = (ROOT / "signoff" / "pending").read_text() if (ROOT / "signoff" / "pending").exists() else ""
 
-    print("| row | figure | limit | tt | ss | ff | status |")
-    print("|---|---|---|---|---|---|---|")
-    for row in read_rows(sys.argv[2] if len(sys.argv) > 2 else "adc"):
+    lines = []
+    for row in read_rows(name):
         name = row["name"]
         per_corner = found.get(name, {})
         cells = []
@@ -109,15 +124,38 @@ def main():
         elif re.search(rf"(?m)^\S*:spec:{re.escape(name)}\b", pending) and status.startswith("met"):
             status += ", pending"
         unit = f" {row['unit']}" if row.get("unit") else ""
-        print(f"| {name} | {row['figure']} | {limits_text(row)}{unit} | {' | '.join(cells)} | {status} |")
+        lines.append([name, row["figure"], f"{limits_text(row)}{unit}", *cells, status])
+    return lines
 
-    print()
-    print("| bench | run time at tt (s), one ngspice thread |")
-    print("|---|---|")
+
+def parameter_rows(run):
+    """The model's parameters at each corner, as the model_enob runs measured them."""
+    parameters = {}
+    for corner in ("tt", "ss", "ff"):
+        path = run / "spec" / "model_enob" / corner / "model_parameters.txt"
+        if path.exists():
+            for line in path.read_text().splitlines():
+                name, value = line.split()
+                parameters.setdefault(name, {})[corner] = float(value)
+    return [[name] + [f"{values[c]:.6g}" if c in values else "" for c in ("tt", "ss", "ff")]
+            for name, values in parameters.items()]
+
+
+def main():
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    style = "rst" if "--rst" in sys.argv else "markdown"
+    run = ROOT / (arguments[0] if arguments else "build/signoff/adc")
+    name = arguments[1] if len(arguments) > 1 else "adc"
+    table(["row", "figure", "limit", "tt", "ss", "ff", "status"], spec_rows(run, name), style)
+    parameters = parameter_rows(run)
+    if parameters:
+        table(["model parameter", "tt", "ss", "ff"], parameters, style)
+    times = []
     for folder in sorted((run / "spec").glob("*/tt")):
         seconds = run_seconds(folder)
         if seconds is not None:
-            print(f"| {folder.parent.name} | {seconds:.0f} |")
+            times.append([folder.parent.name, f"{seconds:.0f}"])
+    table(["bench", "run time at tt (s), one thread"], times, style)
 
 
 if __name__ == "__main__":
