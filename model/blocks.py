@@ -5,13 +5,15 @@ import os
 import re
 import subprocess
 
+from measure import codes
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL_INCLUDE = re.compile(r"^\.include\s+\S*cells/\S+\.sp\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-class BlockError(Exception):
+class BlockError(codes.RecordError):
     """A block run that can't give its parameters."""
 
 
@@ -83,12 +85,21 @@ def fit_line(xs, ys):
     return slope, mean_y - slope * mean_x
 
 
-def sha_parameters(log):
-    """S/H gain and offset from the held levels of sha_loop, inputs and residues together."""
-    pattern = rf"^sample {NUMBER} V: error {NUMBER} mV; residue {NUMBER} V: error {NUMBER} mV"
-    rows = lines_with(log, pattern, 5, "sha_loop")
-    inputs = [row[0] for row in rows] + [row[2] for row in rows]
-    held = [row[0] + row[1] / 1e3 for row in rows] + [row[2] + row[3] / 1e3 for row in rows]
+def sha_parameters(record):
+    """S/H gain and offset from the held samples of the sha_hold record, inputs and residues together.
+
+    Each 3 us period samples VIN when S1 opens at 0.625 us and holds it to F3 at 1.375 us, then samples RES at
+    1.625 us and holds it to 2.375 us.
+    """
+    data = codes.read_wrdata(record, ["vin", "res", "out"])
+    inputs, held = [], []
+    for period in range(3):
+        start = period * 3e-6
+        for source, sample, hold in (("vin", 0.625e-6, 1.375e-6), ("res", 1.625e-6, 2.375e-6)):
+            inputs.append(codes.value_at(data["time"], data[source], start + sample))
+            held.append(codes.value_at(data["time"], data["out"], start + hold))
+    for value, out in zip(inputs, held):
+        print(f"blocks: S/H sample {value:.6f} V held as {out:.6f} V")
     gain, intercept = fit_line([value - 1.5 for value in inputs], held)
     return {"sha_gain": gain, "sha_offset": intercept - 1.5}
 

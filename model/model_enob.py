@@ -7,12 +7,12 @@ import argparse
 import os
 import sys
 
-from measure import linearity, spectrum
+from measure import codes, linearity, spectrum
 
 from . import blocks, record
 
 DECKS = {
-    "sha": "benches/sha_loop.sp",
+    "sha": "model/decks/sha_hold.sp",
     "comp": "benches/comp_offset.sp",
     "reference": "benches/refbuf_offset.sp",
     "amp": "benches/amp_gain.sp",
@@ -30,7 +30,7 @@ def measure_parameters(workdir):
     logs = {name: blocks.run(deck, workdir) for name, deck in DECKS.items()}
     parameters = {}
     parameters.update(blocks.reference_parameters(logs["reference"]))
-    parameters.update(blocks.sha_parameters(logs["sha"]))
+    parameters.update(blocks.sha_parameters(os.path.join(workdir, "sha_hold", "sha_hold.txt")))
     parameters.update(blocks.comp_parameters(logs["comp"]))
     parameters.update(blocks.amp_parameters(logs["amp"]))
     parameters.update(blocks.noise_parameters(logs["noise"]))
@@ -80,7 +80,7 @@ def main(argv=None):
                   f"worst INL {max(inl, key=abs):+.4f} LSB")
         except spectrum.RecordError as error:
             print(f"ramp of {RAMP_CODES} conversions gives no DNL: {error}")
-    except (blocks.BlockError, spectrum.RecordError) as error:
+    except (codes.RecordError, spectrum.RecordError) as error:
         print(f"model_enob: {error}", file=sys.stderr)
         return 1
     return 0
