@@ -57,8 +57,8 @@ xs4dn x P_RST_B x VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.
 xs4dp x P_RST x AVDD sg13_hv_pmos w=1.6u l=0.45u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ dummy of the PMOS half, same share
 xs7n top P_TOP x VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ top plate, NMOS half, kept small because its dummy cancels its charge
 xs7p top P_TOP_B x AVDD sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ top plate, PMOS half
-xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.49u l=0.45u ng=1 as=0.1666p ad=0.1666p ps=1.66u pd=1.66u $ dummy of the NMOS half, just under half width: centres the hold step of every corner
-xs7dp x P_TOP x AVDD sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ dummy of the PMOS half, half width takes back its X share
+xs7dn x P_TOP_B x VSS sg13_hv_nmos w=0.62u l=0.45u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u $ dummy of the NMOS half, above half width: takes the rise of the NMOS charge with AVDD, so the step holds from 3.0 V to 3.6 V
+xs7dp x P_TOP x AVDD sg13_hv_pmos w=1.81u l=0.45u ng=1 as=0.6154p ad=0.6154p ps=4.3u pd=4.3u $ dummy of the PMOS half, above half width: centres the hold step over the corners and crossings
 xs5hn far P_REFHI VXH VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXH, NMOS half
 xs5hp far P_REFHI_B VXH AVDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ far plate to VXH, PMOS half
 xs5ln far P_REFLO VXL VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ far plate to VXL, NMOS half

@@ -227,3 +227,13 @@ Model held-residue step as one mean value
 -----------------------------------------
 
 The planted G2A bias fault (one mirror unit in place of five) gave a model ENOB of 7.74 bits at tt, because the model added the mean of the six held-residue steps of ``amp_gain`` to every residue. On the transistors the step depends on the kick that the S/H bottom plate gives RES at R0: -255 mV and +204 mV for the 2 V kicks, under 1 mV for the others. The model now takes a share of the kick (S/H bottom plate at the last sample against RES) and lets it recover with the G2A's own slew and tau until S1 opens, with the share and a static step fitted to the six steps. With the parameters of the same tt runs fitted again (``python3 -m model.model_enob --parameters``), the fault reads 3.97 bits and the sound design keeps 7.94 bits.
+
+Amplifier hold step at low supply when hot
+------------------------------------------
+
+``amp_gain`` at the crossing ff_hot_low (ff, 3.0 V, 105 C) read hold steps of -0.30 mV to -0.51 mV on the extraction, while ff at 3.6 V read -0.13 mV to +0.13 mV. The channel charge of the S7 NMOS half grows with AVDD, because its gate swings to AVDD, while that of the PMOS half does not, so the old dummies (0.49 um NMOS, 1.25 um PMOS) cancelled S7 at one supply only. Each attempt below is an ``amp_gain`` run on the extraction with ``signoff sim crossings/crossings.toml amp_gain --corner C``:
+
+1. NMOS dummy 0.55 um: -0.65 mV at ff and -0.85 mV at ff_hot_low. The wider NMOS dummy moved ff by -0.52 mV and ff_hot_low by -0.34 mV, so it takes out the supply dependence.
+2. PMOS dummy 1.4 um alone: +0.40 mV at ff and -0.22 mV at ff_hot_low. The PMOS dummy moves both supplies by about +0.28 mV.
+3. NMOS dummy 0.62 um and PMOS dummy 1.76 um, from the two slopes: -0.17 mV at tt, -0.07 mV at ss, -0.33 mV at ff, -0.25 mV at ff_hot_low and -0.12 mV at ss_hot.
+4. PMOS dummy 1.81 um with the same NMOS dummy: the worst step is -0.10 mV at tt, +0.08 mV at ss, -0.24 mV at ff, -0.15 mV at ff_hot_low, +0.08 mV at ss_hot and -0.24 mV at ff_cold, and ``amp_offset`` reads +0.08 mV at tt and +0.09 mV at ff. These sizes are kept.
