@@ -96,7 +96,7 @@ Note these limits of the figures:
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its Verilator support (`ngspice vlnggen`), Verilator, KLayout, Magic and netgen, Python 3 with gdstk (installed by `make layout` if missing), and `signoff`, the sign-off command of the project. Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its Verilator support (`ngspice vlnggen`), Verilator 5, Icarus Verilog, Yosys with its slang front end, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout, Magic and netgen, Python 3 with numpy and gdstk (gdstk is installed by `make layout` if missing, and matplotlib by `make plots`), and `signoff`, the sign-off command of the project. Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 To convert one input at the typical corner (1.2345 V by default, or another with `VIN=`):
 
@@ -114,38 +114,9 @@ make test
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`), outside CI, and writes `doc/crossings.rst`. `make plots` redraws `doc/amp_layout.png`.
 
-## Pins
+## Pins and timing
 
-| pin | direction | level | function |
-|---|---|---|---|
-| AVDD, VSS | supply | 3.0 V to 3.6 V, 0 V | analog supply and the one ground |
-| DVDD | supply | 1.08 V to 1.32 V | logic and level-shifter inputs |
-| VIN | analog in | 0.5 V to 2.5 V | input, tracked whenever idle |
-| REFH, REFL | analog in | 2.5 V, 0.5 V | reference levels that set the range |
-| CLK | in | DVDD | 4 MHz, must run during wake-up |
-| RST_N | in | DVDD | asynchronous reset, active low; it powers the macro down like PD |
-| PD | in | DVDD | power-down, active high, acts without the clock |
-| START | in | DVDD | sampled on the rising edge of CLK while READY is high; held high, conversions repeat every 32 clocks |
-| DOUT[7:0] | out | DVDD | binary code, valid with DONE |
-| DONE | out | DVDD | one-clock pulse per result, from R1 of bit 8 |
-| READY | out | DVDD | high from the WAKE_CYCLES-th rising CLK edge after PD falls |
-
-WAKE_CYCLES counts the two synchroniser stages of the PD release and is 7 by default. READY is then high by the seventh edge, so a START on the eighth edge, 2 us after a PD release that fell just after a CLK edge, is taken. The `wakeup_fast` deck builds the logic with WAKE_CYCLES = 3 for the 1 us case. A latch-based clock gate at the CLK input stops the clock of every flip-flop while PD or RST_N is asserted.
-
-## Conversion timing
-
-A bit takes four clocks. The logic changes the eleven phase lines on both clock edges, so the half-clock of 125 ns is the unit. Times count from the bit's first rising edge R0.
-
-| edge | t (ns) | sample-and-hold | comparator | amplifier |
-|---|---|---|---|---|
-| R0 | 0 | p_hld off, p_trk and p_smp_res on (track R) | | p_amp off, holds R of the last bit |
-| F0 | 125 | p_trk off, the sample is taken | p_latch on, decides on B | bit 1 only: p_ref_lo of idle off |
-| R1 | 250 | p_smp_res off, p_hld on | the logic stores d, p_latch off | p_rst and p_top on, p_ref_hi or p_ref_lo on from d |
-| R2 | 500 | | | p_rst off, the charge is fixed |
-| F2 | 625 | | | p_ref off, p_amp on (amplify) |
-| F3 | 875 | | | p_top off, X is cut from 2C and R is held |
-
-Bit 1 samples VIN, which the sample-and-hold has tracked since R1 of the previous bit 8 or while idle. In idle the amplifier is held in reset with its far plate on VXL. Each line is the XOR of a rising-edge and a falling-edge flip-flop, so it moves at most once on each edge and without a glitch. PD forces every line to its power-down state (switches open, pd_ana high) without the clock, and only the release is synchronised.
+The pin table, the conversion timing, the power-down and wake-up sequence and every figure with its corner and source are in the datasheet, `doc/datasheet.rst`.
 
 ## Blocks
 
@@ -177,6 +148,14 @@ The layout is judged by `signoff/amp.toml` and by three scripts of the project:
 | `layout/check_wide_spacing.py` | the space beside a wide line (0.22 um on Metal1 over 0.3 um, 0.24 um on Metal2 to Metal5 over 0.39 um, for a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 over 5 um and 50 um) |
 | `layout/check_coupling.py` | every coupling from x and the 2C top plates to RES, OUT, the far plate, VSH, VXH, VXL and each switch line is at most 0.3 fF on the extraction, less the plate-edge fringe of the units whose two plates that pair is, measured on a lone unit in the same run |
 
+## Control logic
+
+The control logic is SystemVerilog in `rtl/`. `adc_ctrl` is a small always-on slice: the latch-based clock gate (`adc_clock_gate`, mapped onto the kit's sg13g2_lgcp_1 for synthesis by `rtl/sg13g2/adc_clock_gate.v`), the two-stage synchroniser of the PD release and an AND clamp on every output. `adc_sequencer` holds the rest, about 47 flip-flops, and sits behind a supply switch that opens while PD or RST_N is asserted, because its flip-flops would leak more than the power-down limit at the fast corner. The whole-macro decks run the logic in d_cosim. `logic_bench` (Verilator, around the model) and `logic_reset` (Icarus) test it on its own, and `flow/run_flow.sh` runs it through the kit's stock OpenROAD flow at the slow and fast corners with a 5% derate.
+
+## Model
+
+`model/adc8_model.sv` is a real-number model of the converter that runs the same RTL and computes each bit as the macro does, from block parameters that `model_enob` measures at the corner under judgement (`model/blocks.py` runs the block decks with the corner's models and netlists). `model_enob` converts a 2048-point coherent sine near Nyquist and a slow ramp in Icarus and prints the ENOB, with the DNL and INL of the ramp in its log. `model_agreement` runs one transistor conversion and compares the model's residue with the transistors' at every step. Noise in the model is an estimate from `.noise` runs.
+
 ## Measurement
 
 Every conversion is scored as code + 0.5 - x, with x = (VIN - REFL)/LSB taken at the moment that S1 actually opens (the last fall of P_TRK before P_SMPIN opens), so an ideal quantizer scores within half an LSB. `measure/codes.py` computes the score and `measure/conversion.py` reads the record that a deck writes and prints one `error_lsb` for each conversion. The wake-up decks also fail unless the first sample comes within one clock of 2 us (or 1 us) after the release and its START was taken by then.
@@ -189,4 +168,4 @@ The sign-off options add `rshunt=1e12`, a 1 TOhm conductance from every node to 
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan, each finding with the test or row that covers it. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes. `doc/crossings.rst` holds the results at the crossings of the ranges, written by `make crossings`.
+`doc/datasheet.rst` is the datasheet, with plots drawn by `doc/make_plots.py` from a sign-off run. `doc/design_review.rst` holds the review of the plan, each finding with the test or row that covers it. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes. `doc/crossings.rst` holds the results at the crossings of the ranges, written by `make crossings`.
