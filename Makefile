@@ -3,11 +3,14 @@
 ROOT := $(abspath .)
 COSIM := build/cosim
 RTL := rtl/adc_ctrl_cosim.v rtl/adc_ctrl.sv rtl/adc_sequencer.sv rtl/adc_clock_gate.sv
+SYNTH := build/synth
+SYNTH_RTL := rtl/adc_ctrl.sv rtl/adc_sequencer.sv rtl/sg13g2/adc_clock_gate.v
+CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim layout rules coupling tables test signoff convert crossings plots clean
+.PHONY: all cosim synth leakage layout rules coupling tables test signoff convert crossings plots clean
 
-all: cosim layout
+all: cosim synth layout
 
 # G2A layout from the kit's PCells; KLayout draws each PCell once into build/layout/pcells
 layout: build/layout/amp.gds
@@ -39,14 +42,28 @@ $(COSIM)/wake%/adc_ctrl_cosim.so: $(RTL)
 	cd $(@D) && ngspice vlnggen -- -GWAKE_CYCLES=$* $(addprefix $(ROOT)/,$(RTL)) > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
 	test -f $@
 
+# adc_ctrl on the kit's cells: the sequencer on DVDD_CORE behind the supply switch, the rest on DVDD
+synth: $(SYNTH)/adc_ctrl.sp
+
+$(SYNTH)/adc_ctrl.v $(SYNTH)/adc_ctrl.json &: synth/adc_ctrl.tcl synth/isolation.v $(SYNTH_RTL)
+	mkdir -p $(SYNTH)
+	SYNTH_OUT=$(SYNTH) yosys -q -l $(SYNTH)/yosys.log -c synth/adc_ctrl.tcl || (tail -30 $(SYNTH)/yosys.log; exit 1)
+
+$(SYNTH)/adc_ctrl.sp: $(SYNTH)/adc_ctrl.json synth/spice_netlist.py
+	python3 synth/spice_netlist.py $< $(CELL_SPICE) $@
+
+# Leakage of the synthesised cells at ff, 105 C, outside CI; writes doc/leakage.rst
+leakage: synth
+	python3 synth/leakage.py
+
 tables:
 	python3 tables/make_tables.py
 
-test: cosim layout rules
+test: cosim synth layout rules
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install -q pytest
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim synth layout
 	signoff run signoff/adc.toml -j $(JOBS)
 
 # Layout picture for the documents, committed with its generator

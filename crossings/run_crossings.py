@@ -15,7 +15,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from make_results import limits_text, read_rows  # noqa: E402
+from make_results import limits_text, list_table, read_rows  # noqa: E402
 
 CONFIG = "crossings/crossings.toml"
 BENCHES = {
@@ -31,14 +31,6 @@ OUT = ROOT / "build" / "crossings"
 
 def corners():
     return tomllib.loads((ROOT / CONFIG).read_text())["corner"]
-
-
-def list_table(header, rows):
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + list(rows):
-        text.append(f"   * - {row[0]}")
-        text += [f"     - {cell}" for cell in row[1:]]
-    return text
 
 
 def run(bench, corner):

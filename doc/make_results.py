@@ -22,6 +22,15 @@ def limits_text(row):
     return " and ".join(parts)
 
 
+def list_table(header, rows):
+    """A reStructuredText list-table of a header and rows."""
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + list(rows):
+        text.append(f"   * - {row[0]}")
+        text += [f"     - {cell}" for cell in row[1:]]
+    return text
+
+
 def read_rows(name):
     """Every [[spec]] row of the configuration and its included limits, in file order."""
     import tomllib
