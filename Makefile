@@ -8,7 +8,7 @@ SYNTH_RTL := rtl/adc_ctrl.sv rtl/adc_sequencer.sv rtl/sg13g2/adc_clock_gate.v
 CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim synth leakage layout rules coupling tables test signoff convert crossings plots clean
+.PHONY: all cosim synth leakage layout rules coupling tables test signoff convert crossings plots flow logic clean
 
 all: cosim synth layout
 
@@ -66,9 +66,21 @@ test: cosim synth layout rules
 signoff: cosim synth layout
 	signoff run signoff/adc.toml -j $(JOBS)
 
-# Layout picture for the documents, committed with its generator
+# Datasheet pictures, committed with their generators; RUN names the sign-off run that the curves come from
+RUN ?= build/signoff/adc
 plots: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/amp.gds -rd png=doc/amp_layout.png
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/make_plots.py $(RUN)
+
+# Control logic through the kit's stock OpenROAD flow, RTL to detailed route
+flow:
+	flow/run_flow.sh build/flow
+
+# Control logic bench around the model (Verilator) and reset test (Icarus)
+logic:
+	bash verify/run_logic.sh bench build/logic_bench
+	bash verify/run_logic.sh reset build/logic_reset
 
 # Shortest block benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
 crossings: cosim layout
