@@ -5,9 +5,9 @@
 xmb0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=9u l=1u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ gm/ID 14 at L=1u: 0.57 uA/um, 5 uA
 xmb1 vbp IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
 xmb2 vcp IBIAS VSS VSS sg13_hv_nmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ half unit, 2.5 uA
-xmb3 vbp vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ 2.5 uA, W set for 43 uA in the fold sources at their low VSD
-xmb4 vcp vcp AVDD AVDD sg13_hv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ gm/ID 3, VSG sets 0.45 V on the fold source
-xmb5 vcn vbp AVDD AVDD sg13_hv_pmos w=6.4u l=1u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ copy of xmb3, 2.5 uA
+xmb3 vbp vbp AVDD AVDD sg13_hv_pmos w=12.8u l=1u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u $ 2.5 uA, W scaled with the fold sources for 43 uA
+xmb4 vcp vcp AVDD AVDD sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ output cascode L at 14 times its density, fold source VSD tracks its VDSAT hot and cold
+xmb5 vcn vbp AVDD AVDD sg13_hv_pmos w=12.8u l=1u ng=1 as=4.352p ad=4.352p ps=26.28u pd=26.28u $ copy of xmb3, 2.5 uA
 xmb6 vcn vcn VSS VSS sg13_hv_nmos w=1.6u l=3u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ VGS leaves 0.22 V on the sinks at tt, 0.18 V at ss and 0.29 V at ff
 
 * clamp bias rails in power-down
@@ -34,24 +34,24 @@ xm2a fold2 T tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u p
 xm2b fold2 T tail VSS sg13_hv_nmos w=17u l=1u ng=1 as=5.78p ad=5.78p ps=34.68u pd=34.68u $ next finger
 
 * fold current sources
-xm3a fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ gm/ID 10 at L=1u: 0.5 uA/um, 43 uA per side
-xm3b fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
-xm3c fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
-xm3d fold1 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
-xm4a fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ gm/ID 10 at L=1u: 0.5 uA/um, 43 uA per side
-xm4b fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
-xm4c fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
-xm4d fold2 vbp AVDD AVDD sg13_hv_pmos w=22.5u l=1u ng=1 as=7.65p ad=7.65p ps=45.68u pd=45.68u $ next finger
+xm3a fold1 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ gm/ID 12 at L=1u: 0.25 uA/um for a 0.14 V VDSAT, 43 uA per side
+xm3b fold1 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
+xm3c fold1 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
+xm3d fold1 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
+xm4a fold2 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ gm/ID 12 at L=1u: 0.25 uA/um for a 0.14 V VDSAT, 43 uA per side
+xm4b fold2 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
+xm4c fold2 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
+xm4d fold2 vbp AVDD AVDD sg13_hv_pmos w=45u l=1u ng=1 as=15.3p ad=15.3p ps=90.68u pd=90.68u $ next finger
 
 * PMOS cascodes
-xm5a mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ L=0.7u holds its output resistance near a 2.5 V output at AVDD 3.0 V, 25 uA
+xm5a mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ mirror side has headroom, small for a fast fold1 node, 25 uA
 xm5b mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
 xm5c mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
 xm5d mirror vcp fold1 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6a OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ L=0.7u holds its output resistance near a 2.5 V output at AVDD 3.0 V, 25 uA
-xm6b OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6c OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
-xm6d OUT vcp fold2 AVDD sg13_hv_pmos w=9u l=0.7u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ next finger
+xm6a OUT vcp fold2 AVDD sg13_hv_pmos w=36u l=1u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ low VDSAT and long L hold its output resistance at a 2.5 V output and AVDD 3.0 V hot, 25 uA
+xm6b OUT vcp fold2 AVDD sg13_hv_pmos w=36u l=1u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ next finger
+xm6c OUT vcp fold2 AVDD sg13_hv_pmos w=36u l=1u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ next finger
+xm6d OUT vcp fold2 AVDD sg13_hv_pmos w=36u l=1u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ next finger
 
 * NMOS cascode mirror
 xm7a mirror vcn sink1 VSS sg13_hv_nmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u $ wide for a low VDSAT at a 0.5 V output with the sinks at 0.29 V (ff), 25 uA
@@ -72,16 +72,16 @@ xcs1 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 xcs2 B T cap_cmim w=18.25u l=18.25u $ 333 um2 at 1.5 fF/um2, 0.5 pF
 
 * output compensation
-xcc FB VSS cap_cmim w=20u l=20u $ 0.6 pF keeps 60 deg in hold with the longer cascodes and sinks
+xcc FB VSS cap_cmim w=24u l=24u $ 0.86 pF keeps 60 deg in hold with the wide fold sources and output cascodes
 
 * S1 top-plate switch
-xs1n T P_TRK FB VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Ron x Cs stays clear of the track loop UGF
-xs1p T P_TRK_B FB AVDD sg13_hv_pmos w=5.1u l=0.45u ng=1 as=1.734p ad=1.734p ps=10.88u pd=10.88u $ its charge near the NMOS charge at VCM
+xs1n T P_TRK FB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small for little charge, Ron x Cs still clear of the track loop UGF
+xs1p T P_TRK_B FB AVDD sg13_hv_pmos w=2.55u l=0.45u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u $ its charge near the NMOS charge at VCM
 
 * S1 dummies on the top plate
 * T sits at VCM whenever S1 opens, so each half's charge is the same every bit and its own dummy takes it back.
-xs1dn T P_TRK_B T VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of xs1n, the T half of its charge
-xs1dp T P_TRK T AVDD sg13_hv_pmos w=3.1u l=0.45u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u $ above half of xs1p, fitted to null the S1 offset at VCM over the corners
+xs1dn T P_TRK_B T VSS sg13_hv_nmos w=0.68u l=0.45u ng=1 as=0.2312p ad=0.2312p ps=2.04u pd=2.04u $ above half of xs1n, fitted with xs1dp to centre the hold error at AVDD 3.0 V to 3.6 V
+xs1dp T P_TRK T AVDD sg13_hv_pmos w=1.95u l=0.45u ng=1 as=0.663p ad=0.663p ps=4.58u pd=4.58u $ above half of xs1p, fitted with xs1dn over the corners
 
 * S2i input switch
 xs2in B P_SMPIN VIN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 kOhm mid-rail with the PMOS

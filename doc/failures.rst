@@ -227,3 +227,20 @@ Model held-residue step as one mean value
 -----------------------------------------
 
 The planted G2A bias fault (one mirror unit in place of five) gave a model ENOB of 7.74 bits at tt, because the model added the mean of the six held-residue steps of ``amp_gain`` to every residue. On the transistors the step depends on the kick that the S/H bottom plate gives RES at R0: -255 mV and +204 mV for the 2 V kicks, under 1 mV for the others. The model now takes a share of the kick (S/H bottom plate at the last sample against RES) and lets it recover with the G2A's own slew and tau until S1 opens, with the share and a static step fitted to the six steps. With the parameters of the same tt runs fitted again (``python3 -m model.model_enob --parameters``), the fault reads 3.97 bits and the sound design keeps 7.94 bits.
+
+S/H gain and hold error at the hot crossings
+--------------------------------------------
+
+At AVDD 3.0 V and 105 C the ``sha`` gain at the high end was 55.4 dB (``sha_loop`` at ss_hot) and 51.0 dB (ff_hot_low). The old cascode bias diode (1.5u/4u at gm/ID 3) raised its VSG with temperature, so at a 2.5 V output the fold source took 0.44 V and left the output cascode 0.05 V to 0.07 V against a VDSAT of 0.23 V to 0.27 V, in triode. In a copy of the deck with an ideal cascode gate voltage, the old sizes reached at most 67.9 dB at ff_hot_low, because the VDSAT of the two devices used nearly all of the 0.5 V. The fold sources are now twice as wide (45u/1u fingers, with xmb3 and xmb5 scaled to keep 43 uA), and the output cascodes are 36u/1u. A 1u/1u diode at about 14 times the current density of the cascode puts 0.19 V to 0.33 V on the fold source, which follows its VDSAT over temperature. The wider output cascodes cost about 4 degrees of hold phase margin, and 0.86 pF of output compensation (from 0.6 pF) restores it.
+
+The hold error at ff_hot_low was then 1.35 mV. The old design already read 1.11 mV there for a 2.0 V sample, where the gain had not collapsed. The S1 charge that reaches T depends on the source impedance behind B (1 kOhm for VIN, 200 Ohm for RES) and on the level, and the dummies had been fitted at tt, ss and ff only. With an ideal switch in place of S1, the error in a copy of the deck was within 0.22 mV at tt, which is the finite gain. S1 at half width (1u/2.55u) halves the spread and keeps at least 63 degrees of track phase margin. Its dummies (0.68u and 1.95u) were fitted by least squares on a copy of the deck cut to the four end levels, over tt, ss, ff, ss_hot, ff_hot_low and ff_cold. The supply current is unchanged (97.4 uA at tt). ``sha_loop`` now reads:
+
+======================  ==========  ========  ==========  ============
+Corner                  Hold error  Low gain  High gain   Phase margin
+======================  ==========  ========  ==========  ============
+tt                      0.335 mV    74.9 dB   72.8 dB     65.3 deg
+ss                      0.346 mV    74.1 dB   72.8 dB     67.0 deg
+ff                      0.330 mV    74.0 dB   73.8 dB     63.0 deg
+ss_hot (crossings)      0.256 mV    76.0 dB   74.2 dB     64.7 deg
+ff_hot_low (crossings)  0.305 mV    75.6 dB   73.9 dB     61.8 deg
+======================  ==========  ========  ==========  ============
