@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, and rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, and rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,13 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - 30 seeds of ``comp_check`` would cost about two hours of CPU, and its 6 mV ramp was too narrow for a 1.3 mV sigma.
      - Offsets over seeds use short benches of their own with a range of at least 5 sigma.
      - ``comp_offset`` (a threshold search over +-20 mV), ``refbuf_offset`` (an operating point) and ``amp_offset`` (one bit of 850 ns), each at 30 seeds in the rows ``comp_offset_mismatch``, ``refbuf_lo_offset_mismatch``, ``refbuf_hi_offset_mismatch`` and ``amp_offset_mismatch``.
+   * - DR18
+     - high
+     - The logic netlist in the ``pd`` deck. The kit's Liberty stops short of ff at 105 C. The kit's cell SPICE at ff, 105 C and 1.32 V gives 42 nA to 59 nA for each sg13g2_dfrbp_1, so the 49 flip-flops of the first logic leak about 2.5 uA against the 0.94 uA that the analog part leaves, and cutting the 20 half-clock flip-flops would still leave about 1.5 uA.
+     - The logic is split into an always-on slice (clock gate, release synchroniser, output clamps) and a sequencer behind a supply switch that opens in power-down. The switch is eight 10u/0.45u sg13_hv PMOS (``cells/logic_switch.sp``), and the sequencer's reset is held until the second clock edge after the release.
+     - ``pd`` on the synthesised netlist (``make synth``, ``top/adc8_cells.sp``) read 0.47 uA with CLK stopped and 0.68 uA with CLK running at ff in ``signoff sim signoff/adc.toml pd --corner ff`` on commit 40eda29, with READY 1.58 us after the release and every line idle. The own row ``logic_switch_drop`` (104.6 mV against 100 mV) is unmet and pending.
+   * - DR19
+     - medium
+     - Review of the split. The stock OpenROAD flow builds ``adc_ctrl`` flat on one supply, so its layout has neither the switched supply nor the header, and a net held high in power-down (gclk with CLK stopped high, or D) could feed the switched rail through a P+ diode in a switched row, such as an antenna cell (1.95 uA in a plain ngspice deck of the review). DOUT and DONE also read 0 from PD onwards, where the first logic held DOUT.
+     - The switched supply is built and judged in the ``pd`` deck's netlist only. The power domain, the header cells and the placement rule for cells on the crossing nets are not in the flow, and stand as an open item in ``signoff/pending``. The datasheet states that DOUT must be read while DONE is high.
+     - ``pd`` with the synthesised netlist, the pending item ``logic_power_domain`` and the datasheet's pin table.

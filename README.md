@@ -89,7 +89,7 @@ The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clea
 The run times are wall-clock seconds from a deck to its last log in the same run, each run being one single-threaded ngspice while the other corners and samples ran beside it on the 8 cores, so they stand for the CPU time of the bench at tt (the 30 mismatch samples are not included).
 
 Note these limits of the figures:
-- The control logic runs in d_cosim and draws no current, so `active_mw` and `supply_ua` count the analog part and the level shifters only.
+- The control logic runs in d_cosim and draws no current in every macro bench except `pd`, so `active_mw` counts the analog part and the level shifters only. The `pd` bench runs the synthesised logic on the kit's cells behind its supply switch.
 - The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure.
 - At the crossings of the ranges (`doc/crossings.rst`, from `make crossings` on the same commit) the S/H misses its hold-error and high-end gain rows at 105 C with AVDD at 3.0 V, and the amplifier hold step reads -0.51 mV at ff, 3.0 V, 105 C. Both are listed in `signoff/pending`.
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
