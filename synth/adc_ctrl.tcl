@@ -7,9 +7,7 @@ set unused {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
 set dont_use [concat {*}[lmap cell $unused {list -dont_use $cell}]]
 set sequencer_outputs {adc_ctrl/w:lines adc_ctrl/w:core_dout %u adc_ctrl/w:core_done %u adc_ctrl/w:core_ready %u}
 
-# Read the kit's cells and the RTL
-# The clock gate's wrapper names its instance "cell", a keyword in SystemVerilog, so the Yosys Verilog
-# reader takes that file and slang the rest.
+# Read the kit's cells and the RTL, the mapped clock gate as plain Verilog
 read_liberty -lib $liberty
 read_verilog rtl/sg13g2/adc_clock_gate.v
 read_slang --keep-hierarchy --top adc_ctrl rtl/adc_ctrl.sv rtl/adc_sequencer.sv
