@@ -62,7 +62,8 @@ xcs bcs cstop cap_cmim w=25.78u l=25.78u
 rcstop cstop vcm_src 100
 ccomp bcs 0 20f
 
-.tran 0.5n 8200n
+* A 2 ns step ceiling: against 0.5 ns at tt the gains agree within 1e-5 and the hold steps within 1 uV, in half the time
+.tran 2n 8200n
 .save v(res) v(vsh)
 
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, and rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, and row DR20 from the review of the ``pd`` bench's release.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +100,15 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
    * - DR18
      - high
      - The logic netlist in the ``pd`` deck. The kit's Liberty stops short of ff at 105 C. The kit's cell SPICE at ff, 105 C and 1.32 V gives 42 nA to 59 nA for each sg13g2_dfrbp_1, so the 49 flip-flops of the first logic leak about 2.5 uA against the 0.94 uA that the analog part leaves, and cutting the 20 half-clock flip-flops would still leave about 1.5 uA.
-     - The logic is split into an always-on slice (clock gate, release synchroniser, output clamps) and a sequencer behind a supply switch that opens in power-down. The switch is eight 10u/0.45u sg13_hv PMOS (``cells/logic_switch.sp``), and the sequencer's reset is held until the second clock edge after the release.
-     - ``pd`` on the synthesised netlist (``make synth``, ``top/adc8_cells.sp``) read 0.47 uA with CLK stopped and 0.68 uA with CLK running at ff in ``signoff sim signoff/adc.toml pd --corner ff`` on commit 40eda29, with READY 1.58 us after the release and every line idle. The own row ``logic_switch_drop`` (104.6 mV against 100 mV) is unmet and pending.
+     - The logic is split into an always-on slice (clock gate, release synchroniser, output clamps) and a sequencer behind a supply switch that opens in power-down. The switch is eight 10u/0.45u sg13_hv PMOS with 15.6 pF of decoupling behind it (``cells/logic_switch.sp``), and the sequencer's reset is held until the second clock edge after the release.
+     - ``pd`` on the synthesised netlist (``make synth``, ``top/adc8_cells.sp``) read 0.47 uA with CLK stopped and 0.68 uA with CLK running at ff in ``signoff sim signoff/adc.toml pd --corner ff`` on commit 40eda29, with READY 1.58 us after the release and every line idle. With twelve decoupling units behind the switch, ``logic_switch_drop`` reads 80.9 mV against 100 mV in the same bench at ff (see "Supply switch dip at the clock edges" in the failures notes).
    * - DR19
      - medium
      - Review of the split. The stock OpenROAD flow builds ``adc_ctrl`` flat on one supply, so its layout has neither the switched supply nor the header, and a net held high in power-down (gclk with CLK stopped high, or D) could feed the switched rail through a P+ diode in a switched row, such as an antenna cell (1.95 uA in a plain ngspice deck of the review). DOUT and DONE also read 0 from PD onwards, where the first logic held DOUT.
      - The switched supply is built and judged in the ``pd`` deck's netlist only. The power domain, the header cells and the placement rule for cells on the crossing nets are not in the flow, and stand as an open item in ``signoff/pending``. The datasheet states that DOUT must be read while DONE is high.
      - ``pd`` with the synthesised netlist, the pending item ``logic_power_domain`` and the datasheet's pin table.
+   * - DR20
+     - low
+     - For one clock after the release, pd_ana is low while every switch line is still clamped low, because pd_ana follows the first synchroniser stage and the clamps the second. The analog blocks are then biased with every switch open: the S/H and the G2A have no feedback and their outputs run towards a rail, and the sampling capacitor floats. The plan has no case for this window, which lasts 250 ns.
+     - Kept. The window gives the bias one clock more to settle before the first sample, and it ends in the idle state, in which the S/H tracks VIN and the G2A is reset, so both recover from any rail long before the first sample. Releasing the clamps one stage earlier would hand the lines to the sequencer within a few nanoseconds of its supply returning, when a release falls just before a CLK edge.
+     - ``wakeup`` and ``wakeup_fast`` at tt, ss and ff run through the window on d_cosim with the same logic, and their first conversion after 2 us and 1 us meets the ``wakeup`` and ``wakeup_1us`` rows. ``pd`` counts the idle lines once the sequencer's reset is released and after READY (``pd_release_idle``).

@@ -254,3 +254,13 @@ ff                      0.330 mV    74.0 dB   73.8 dB     63.0 deg
 ss_hot (crossings)      0.256 mV    76.0 dB   74.2 dB     64.7 deg
 ff_hot_low (crossings)  0.305 mV    75.6 dB   73.9 dB     61.8 deg
 ======================  ==========  ========  ==========  ============
+
+Supply switch dip at the clock edges
+------------------------------------
+
+With eight decoupling units (10.4 pF) behind the sequencer's supply switch, DVDD_CORE dipped 104.6 mV below DVDD at the clock edges of a conversion at ff, against the own row ``logic_switch_drop`` of 100 mV. Without decoupling the dip was 270 mV. The dip is the charge that the flip-flops and the clock tree draw at each edge, shared between the decoupling and the cells' own capacitance of about 4 pF; the switch resistance matters little over a few nanoseconds. Twelve units (15.6 pF) were estimated at 77 mV. ``signoff sim signoff/adc.toml pd --corner ff`` with twelve units reads 80.9 mV, with 0.47 uA of supply current with CLK stopped and 0.68 uA with CLK running, READY 1.58 us after the release and every line idle. The decoupling sits behind the switch, so it draws nothing in power-down. It discharges slowly through the sequencer's leakage, and reads 0.67 V when the stopped window of the bench opens; the switch's own leakage, which sets the DVDD current, hardly depends on that voltage.
+
+Continuous integration over 30 minutes
+--------------------------------------
+
+The first whole ``.ci/run`` with the model, the logic and the faults took 2012 s on 8 cores, against 30 minutes. ``amp_gain`` runs 42 times in a sign-off run (three corners, 30 mismatch seeds, the two model benches at three corners, and the G2A bias fault at three corners), and its step ceiling of 0.5 ns made each run about 80 s on the schematic. The model benches also ran their block decks one after another, so the fault stage waited on the sum of them. The step ceiling is now 2 ns: against 0.5 ns at tt the gains agree within 1e-5, the hold steps within 1 uV and the residue 100 ns into amplify within 2%, in 40 s. The block decks of each model bench now run side by side, one ngspice each. ``model_enob`` at tt took 169 s before and 77 s after, with the same 7.945 bits, and ``model_agreement`` at tt reads 1.45 mV in 121 s.

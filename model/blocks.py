@@ -47,22 +47,44 @@ def compose(deck):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
 
 
-def run(deck, workdir):
-    """Run one deck in its own folder of workdir and return its log."""
+def start(deck, workdir):
+    """Write one deck into its own folder of workdir and start ngspice on it, on one thread."""
     name = os.path.splitext(os.path.basename(deck))[0]
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(compose(os.path.join(ROOT, deck)))
     print(f"blocks: running {deck} in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return folder, process
+
+
+def finish(deck, folder, process):
+    """Wait for one run, keep its log, and fail on an exit code or an error line."""
+    log, _ = process.communicate()
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise BlockError(f"{deck} failed (exit {result.returncode}): {errors[:3]}")
+    if process.returncode != 0 or errors:
+        raise BlockError(f"{deck} failed (exit {process.returncode}): {errors[:3]}")
     return log
+
+
+def run_all(decks, workdir):
+    """Run the decks side by side, one ngspice each, and return their logs by the same keys."""
+    started = {key: (deck, *start(deck, workdir)) for key, deck in decks.items()}
+    logs = {}
+    failures = []
+    for key, (deck, folder, process) in started.items():
+        try:
+            logs[key] = finish(deck, folder, process)
+        except BlockError as error:
+            failures.append(str(error))
+    if failures:
+        raise BlockError("; ".join(failures))
+    return logs
 
 
 def lines_with(log, pattern, count, deck):

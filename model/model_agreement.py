@@ -63,8 +63,8 @@ def main(argv=None):
     workdir = os.path.abspath(args.workdir)
     os.makedirs(workdir, exist_ok=True)
     try:
-        # Measure the G2A and the references at the corner
-        logs = {name: blocks.run(deck, workdir) for name, deck in DECKS.items()}
+        # Measure the G2A and the references at the corner, and convert once on transistors, side by side
+        logs = blocks.run_all(dict(DECKS, conversion=CONVERSION), workdir)
         parameters = blocks.reference_parameters(logs["reference"])
         parameters.update(blocks.amp_parameters(logs["amp"]))
         parameter_file = os.path.join(workdir, "model_parameters.txt")
@@ -72,8 +72,7 @@ def main(argv=None):
         for name, value in parameters.items():
             print(f"parameter {name} {value:.9g}")
 
-        # Convert once on transistors and read every amplify
-        blocks.run(CONVERSION, workdir)
+        # Read every amplify of the transistor conversion
         steps = transistor_steps(os.path.join(workdir, "agreement", "agreement.txt"), avdd)
         if len(steps) != RESIDUES:
             raise codes.RecordError(f"{len(steps)} residues in the conversion, {RESIDUES} expected")

@@ -26,8 +26,8 @@ SEED = 1
 
 
 def measure_parameters(workdir):
-    """Run each block deck at the corner and collect the model's parameters."""
-    logs = {name: blocks.run(deck, workdir) for name, deck in DECKS.items()}
+    """Run the block decks at the corner, side by side, and collect the model's parameters."""
+    logs = blocks.run_all(DECKS, workdir)
     parameters = {}
     parameters.update(blocks.reference_parameters(logs["reference"]))
     parameters.update(blocks.sha_parameters(os.path.join(workdir, "sha_hold", "sha_hold.txt")))
