@@ -151,7 +151,102 @@ The control logic is synthesisable SystemVerilog in ``rtl/``. ``adc_ctrl`` is th
 Figures
 -------
 
-The table of every row with its figure, corner and source, the model's parameters at each corner and the curves (transfer with DNL and INL, the ENOB spectrum, the wake-up transient) are drawn from one full sign-off run by ``python3 doc/make_results.py RUN --rst`` and ``make plots RUN=...``. No full run of the present design has been made yet, so they are not in this datasheet. Single-bench runs at one corner gave a model ENOB of 7.94 bits at tt, 7.96 bits at ss and 7.93 bits at ff, and a model agreement within 1.5 mV to 2.4 mV at ss and ff, before the last change to the S/H.
+Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit 3d51a2b on 2026-12-24 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 34 of 38 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
+
+The converter, ``signoff run signoff/adc.toml``:
+
+.. csv-table::
+   :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
+
+   "conversion", "conversion.error_lsb", ">= -1 and <= 1 LSB", "-0.5 to 0", "-0.5 to 0", "-0.5 to 0", "met on the extracted amp"
+   "function_tt", "function.error_lsb", ">= -1 and <= 1 LSB", "-0.4267 to 0.4267", "", "", "met on the extracted amp"
+   "wakeup", "wakeup.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp"
+   "wakeup_1us", "wakeup_fast.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp (stretch)"
+   "bias_startup", "bias_startup.settle_us", "<= 1 us", "0.29378", "0.30922", "0.28517", "met on the schematic"
+   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.4674 to 0.67827", "met on the extracted amp"
+   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.4143", "", "", "met on the extracted amp"
+   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9996", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
+   "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9974 to 2.0018", "", "", "met on the extracted amp"
+   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "76.57 to 97.42", "77.82 to 99.43", "75.11 to 97.14", "met on the extracted amp"
+   "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "65.28 to 80.67", "66.98 to 82.04", "62.99 to 79.07", "met on the schematic"
+   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "63.6 to 86.27", "65.35 to 90.79", "60.47 to 82.46", "met on the schematic"
+   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.945", "7.9601", "7.944", "met on the model, with block parameters from the extracted amp"
+   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.945", "7.9601", "7.944", "met on the model, with block parameters from the extracted amp (stretch)"
+   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.4543", "1.2082", "1.7853", "met on the model against the transistors, with the extracted amp"
+   "logic_bench", "logic_bench.failures", "<= 0", "0", "", "", "met on the RTL and model in Verilator"
+   "logic_reset", "logic_reset.unknown_outputs", "<= 0", "0", "", "", "met on the RTL in Icarus"
+   "flow_violations", "flow.route_violations", "<= 0", "0", "", "", "met on the stock OpenROAD flow"
+   "flow_setup_slack", "flow.setup_slack_ns", ">= 0 ns", "8.5573", "", "", "met on the stock OpenROAD flow"
+   "flow_hold_slack", "flow.hold_slack_ns", ">= 0 ns", "0.1187", "", "", "met on the stock OpenROAD flow"
+   "wakeup_start", "wakeup.first_sample_us", ">= 1.75 and <= 2.15 us", "2.1232", "2.1235", "2.1231", "met on the extracted amp"
+   "wakeup_fast_start", "wakeup_fast.first_sample_us", ">= 0.75 and <= 1.15 us", "1.1232", "1.1235", "1.1231", "met on the extracted amp"
+   "pd_release_ready", "pd.ready_us", ">= 1.5 and <= 1.8 us", "", "", "1.5759", "met on the extracted amp"
+   "pd_release_idle", "pd.idle_lines_wrong", ">= 0 and <= 0", "", "", "0", "met on the extracted amp"
+   "logic_switch_drop", "pd.switch_drop_mv", "<= 100 mV", "", "", "80.937", "met on the extracted amp"
+   "comp_decision", "comp_check.decision_ns", "<= 20 ns", "0.724 to 0.829", "0.757 to 0.874", "0.74 to 0.84", "met on the schematic"
+   "comp_offset", "comp_check.offset_mv", ">= -1 and <= 1 mV", "-0.009657", "-0.009658", "-0.0096335", "met on the schematic"
+   "comp_kickback", "comp_check.kickback_mv", "<= 0.5 mV", "0.135", "0.103", "0.175", "met on the schematic"
+   "lvlup_delay", "shifters.lvlup_delay_ns", "<= 15 ns", "2.1252", "2.5488", "1.8859", "met on the schematic"
+   "lvldn_delay", "shifters.lvldn_delay_ns", "<= 10 ns", "1.1172", "1.4246", "0.97846", "met on the schematic"
+   "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.3347", "0.3461", "0.33", "met on the schematic"
+   "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.893", "74.064", "73.977", "met on the schematic"
+   "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "72.763", "72.84", "73.805", "met on the schematic"
+   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "-0.1", "0.076", "-0.24", "met on the extracted amp"
+   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.001 to 0.002", "0 to 0.003", "0.003 to 0.027", "met on the schematic"
+   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "0.0825", "0.016", "0.087", "met on the extracted amp"
+   "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-5.5341 to 5.7728", "", "", "unmet on the extracted amp"
+   "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-5.9001 to 7.3288", "", "", "unmet on the schematic"
+   "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-3.224 to 3.4693", "", "", "unmet on the schematic"
+   "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-6.3584 to 6.7722", "", "", "unmet on the schematic"
+
+The drawn amplifier on its own, ``signoff run signoff/amp.toml``:
+
+.. csv-table::
+   :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
+
+   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9996", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
+
+The model's parameters, as ``model_enob`` measured them at each corner (levels, offsets and noise in volts, amp_tau in ns, amp_slew in V/ns, gains and kick_share as ratios; the noise figures are rms estimates from ``.noise`` runs):
+
+.. csv-table::
+   :header: "model parameter", "tt", "ss", "ff"
+
+   "vxl", "1.00054", "1.00045", "1.00069"
+   "vxh", "1.99943", "1.99947", "1.99936"
+   "vcm", "1.49999", "1.49996", "1.50001"
+   "sha_gain", "0.999824", "0.999837", "0.99985"
+   "sha_offset", "9.89566e-06", "9.60683e-05", "-9.66007e-05"
+   "comp_offset", "-9.65697e-06", "-9.65805e-06", "-9.63346e-06"
+   "amp_gain", "1.99943", "1.99944", "1.99938"
+   "amp_offset", "0.00013052", "-1.05908e-05", "0.000154981"
+   "amp_tau", "16.5071", "20.3294", "16.29"
+   "amp_slew", "0.039737", "0.0272876", "0.054303"
+   "hold_step", "-1.93167e-05", "3.58e-05", "-0.000101667"
+   "kick_share", "0", "0", "0"
+   "sha_noise", "0.000252999", "0.000222561", "0.000291423"
+   "amp_reset_noise", "0.000537999", "0.000455718", "0.000645387"
+   "amp_noise", "0.000537999", "0.000455718", "0.000645387"
+   "comp_noise", "0.000194452", "0.000176037", "0.000216415"
+   "seed", "1", "1", "1"
+
+Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL -0.147 LSB and worst INL -0.176 LSB against the end-point line (at ss -0.148 LSB and -0.170 LSB, at ff -0.147 LSB and -0.154 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
+
+.. image:: transfer.png
+   :alt: model transfer with DNL and INL at tt
+
+Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.59 dB, 7.945 bits (7.960 bits at ss, 7.944 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
+
+.. image:: spectrum.png
+   :alt: spectrum of the ENOB record at tt
+
+Wake-up on transistors at tt (``wakeup`` bench, extracted amplifier): PD is high from the start of the deck and falls at 1.13 us, START is held high, and the first conversion (VIN = 2.30078125 V) starts when READY rises, 2 us after the release. VXH and the S/H output run up towards AVDD in the one clock in which the bias is on and every switch is still open (row DR20 of the design review), and settle long before the first sample. The AVDD current shows the inrush at the release and the switching of each half-clock. Drawn by ``doc/make_plots.py`` from ``spec/wakeup/tt/wakeup_analog.txt`` of the run above.
+
+.. image:: wakeup.png
+   :alt: wake-up transient at tt
+
+The sequencer's supply switch is eight 10u/0.45u sg13_hv PMOS with 15.6 pF of decoupling behind it. In the run above, its rail dips at most 80.9 mV below DVDD at the clock edges of a conversion at ff (``logic_switch_drop``), and READY rises 1.58 us after the release.
+
+The amplifier's layout (``make plots``, from ``layout/plot_layout.py`` on the GDS that ``make layout`` draws):
 
 .. image:: amp_layout.png
    :alt: amplifier layout

@@ -205,7 +205,7 @@ On the first extraction with S4 dummies the hold step depended on the held sampl
 Crossings of the ranges
 -----------------------
 
-The first ``make crossings`` failed ``sha_loop`` at all five crossings, with hold errors of 0.9 mV to 21 mV, and a run at the sign-off corners then failed too. The cause was the comparator's large input pair (see "Comparator offset with mismatch"), and the S/H rows met again at tt, ss and ff with the comparator returned to its first design. On commit 8cc2c41 two cases still miss. ``sha_loop`` at the hot crossings with AVDD at 3.0 V (ss_hot and ff_hot_low) reads 2.06 mV and 3.96 mV of hold error and 55 dB and 51 dB of gain at the high end, and ``amp_gain`` at ff_hot_low reads a hold step of -0.51 mV. Both stand in ``signoff/pending`` as listed misses, with the table in ``doc/crossings.rst``.
+The first ``make crossings`` failed ``sha_loop`` at all five crossings, with hold errors of 0.9 mV to 21 mV, and a run at the sign-off corners then failed too. The cause was the comparator's large input pair (see "Comparator offset with mismatch"), and the S/H rows met again at tt, ss and ff with the comparator returned to its first design. On commit 8cc2c41 two cases still miss. ``sha_loop`` at the hot crossings with AVDD at 3.0 V (ss_hot and ff_hot_low) reads 2.06 mV and 3.96 mV of hold error and 55 dB and 51 dB of gain at the high end, and ``amp_gain`` at ff_hot_low reads a hold step of -0.51 mV. Both stand in ``signoff/pending`` as listed misses, with the table in ``doc/crossings.rst``. Both were mended later ("Amplifier hold step at low supply when hot" and "S/H gain and hold error at the hot crossings" below), and their rows left ``signoff/pending``.
 
 
 Control logic leakage at the fast corner
@@ -263,4 +263,4 @@ With eight decoupling units (10.4 pF) behind the sequencer's supply switch, DVDD
 Continuous integration over 30 minutes
 --------------------------------------
 
-The first whole ``.ci/run`` with the model, the logic and the faults took 2012 s on 8 cores, against 30 minutes. ``amp_gain`` runs 42 times in a sign-off run (three corners, 30 mismatch seeds, the two model benches at three corners, and the G2A bias fault at three corners), and its step ceiling of 0.5 ns made each run about 80 s on the schematic. The model benches also ran their block decks one after another, so the fault stage waited on the sum of them. The step ceiling is now 2 ns: against 0.5 ns at tt the gains agree within 1e-5, the hold steps within 1 uV and the residue 100 ns into amplify within 2%, in 40 s. The block decks of each model bench now run side by side, one ngspice each. ``model_enob`` at tt took 169 s before and 77 s after, with the same 7.945 bits, and ``model_agreement`` at tt reads 1.45 mV in 121 s.
+The first whole ``.ci/run`` with the model, the logic and the faults took 2012 s on 8 cores, against 30 minutes. ``amp_gain`` runs 42 times in a sign-off run (three corners, 30 mismatch seeds, the two model benches at three corners, and the G2A bias fault at three corners), and its step ceiling of 0.5 ns made each run about 80 s on the schematic. The model benches also ran their block decks one after another, so the fault stage waited on the sum of them. The step ceiling is now 2 ns: against 0.5 ns at tt the gains agree within 1e-5, the hold steps within 1 uV and the residue 100 ns into amplify within 2%, in 40 s. The block decks of each model bench now run side by side, one ngspice each. ``model_enob`` at tt took 169 s before and 77 s after, with the same 7.945 bits, and ``model_agreement`` at tt reads 1.45 mV in 121 s. The whole ``.ci/run`` of commit 3d51a2b on a clean clone then took 26 minutes 47 seconds, of which ``signoff run signoff/adc.toml`` spent 1217 s on the rows and 237 s on the faults.

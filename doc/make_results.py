@@ -63,7 +63,10 @@ MODEL_SOURCE = {
 
 
 def run_seconds(folder):
-    """Wall time of one run, from its deck or command to its last file. Each run is one thread on its own core."""
+    """Wall time of one run, from its deck or command to its last file.
+
+    A deck is one ngspice thread; the model benches run their block decks side by side, one thread each.
+    """
     starts = [folder / "run.sp", folder / "command.log.cmd"]
     start = next((path for path in starts if path.exists()), None)
     if start is None:
@@ -164,7 +167,7 @@ def main():
         seconds = run_seconds(folder)
         if seconds is not None:
             times.append([folder.parent.name, f"{seconds:.0f}"])
-    table(["bench", "run time at tt (s), one thread"], times, style)
+    table(["bench", "wall time at tt (s)"], times, style)
 
 
 if __name__ == "__main__":

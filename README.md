@@ -23,62 +23,90 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8cc2c41 on 2026-12-24, which ran `make test` (64 passed), `signoff run signoff/adc.toml` (SIGNOFF OPEN, 24 of 35 spec items passed, every failing item listed in `signoff/pending`) and `signoff run signoff/amp.toml` (SIGNOFF PASS) in 22 minutes on 8 cores. The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and 3-sigma rows give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic.
+The figures below come from one run of `.ci/run` on a clean clone of commit 3d51a2b on 2026-12-24, with an empty HOME, which ran `make test` (109 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 34 of 38 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught) and `signoff run signoff/amp.toml` (SIGNOFF PASS) in 26 minutes 47 seconds on 8 cores. The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | conversion | conversion.error_lsb | >= -1 and <= 1 LSB | -0.5 to 0 | -0.5 to 0 | -0.5 to 0 | met on the extracted amp |
-| function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4268 to 0.4268 |  |  | met on the extracted amp |
+| function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4267 to 0.4267 |  |  | met on the extracted amp |
 | wakeup | wakeup.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp |
 | wakeup_1us | wakeup_fast.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp (stretch) |
 | bias_startup | bias_startup.settle_us | <= 1 us | 0.29378 | 0.30922 | 0.28517 | met on the schematic |
-| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.058968 to 0.059269 | met on the extracted amp |
-| active_power | conversion.active_mw | <= 1.6 mW | 1.4123 |  |  | met on the extracted amp |
+| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.4674 to 0.67827 | met on the extracted amp |
+| active_power | conversion.active_mw | <= 1.6 mW | 1.4143 |  |  | met on the extracted amp |
 | amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
-| amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9966 to 2.0025 |  |  | met on the extracted amp |
-| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.52 to 97.43 | 77.78 to 99.44 | 75.05 to 97.15 | met on the extracted amp |
-| sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 64.89 to 83.18 | 66.02 to 84.36 | 63.25 to 81.84 | met on the schematic |
+| amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9974 to 2.0018 |  |  | met on the extracted amp |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.57 to 97.42 | 77.82 to 99.43 | 75.11 to 97.14 | met on the extracted amp |
+| sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 65.28 to 80.67 | 66.98 to 82.04 | 62.99 to 79.07 | met on the schematic |
 | refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 63.6 to 86.27 | 65.35 to 90.79 | 60.47 to 82.46 | met on the schematic |
-| enob | model_enob.enob_bits | >= 7.3 bit |  |  |  | not built |
-| enob_stretch | model_enob.enob_bits | >= 7.7 bit |  |  |  | not built (stretch) |
-| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV |  |  |  | not built |
-| logic_bench | logic_bench.failures | <= 0 |  |  |  | not built |
-| logic_reset | logic_reset.unknown_outputs | <= 0 |  |  |  | not built |
-| flow_violations | flow.route_violations | <= 0 |  |  |  | not built |
-| flow_setup_slack | flow.setup_slack_ns | >= 0 ns |  |  |  | not built |
-| flow_hold_slack | flow.hold_slack_ns | >= 0 ns |  |  |  | not built |
+| enob | model_enob.enob_bits | >= 7.3 bit | 7.945 | 7.9601 | 7.944 | met on the model, with block parameters from the extracted amp |
+| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.945 | 7.9601 | 7.944 | met on the model, with block parameters from the extracted amp (stretch) |
+| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.4543 | 1.2082 | 1.7853 | met on the model against the transistors, with the extracted amp |
+| logic_bench | logic_bench.failures | <= 0 | 0 |  |  | met on the RTL and model in Verilator |
+| logic_reset | logic_reset.unknown_outputs | <= 0 | 0 |  |  | met on the RTL in Icarus |
+| flow_violations | flow.route_violations | <= 0 | 0 |  |  | met on the stock OpenROAD flow |
+| flow_setup_slack | flow.setup_slack_ns | >= 0 ns | 8.5573 |  |  | met on the stock OpenROAD flow |
+| flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.1187 |  |  | met on the stock OpenROAD flow |
 | wakeup_start | wakeup.first_sample_us | >= 1.75 and <= 2.15 us | 2.1232 | 2.1235 | 2.1231 | met on the extracted amp |
 | wakeup_fast_start | wakeup_fast.first_sample_us | >= 0.75 and <= 1.15 us | 1.1232 | 1.1235 | 1.1231 | met on the extracted amp |
+| pd_release_ready | pd.ready_us | >= 1.5 and <= 1.8 us |  |  | 1.5759 | met on the extracted amp |
+| pd_release_idle | pd.idle_lines_wrong | >= 0 and <= 0 |  |  | 0 | met on the extracted amp |
+| logic_switch_drop | pd.switch_drop_mv | <= 100 mV |  |  | 80.937 | met on the extracted amp |
 | comp_decision | comp_check.decision_ns | <= 20 ns | 0.724 to 0.829 | 0.757 to 0.874 | 0.74 to 0.84 | met on the schematic |
 | comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | -0.009657 | -0.009658 | -0.0096335 | met on the schematic |
 | comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.135 | 0.103 | 0.175 | met on the schematic |
 | lvlup_delay | shifters.lvlup_delay_ns | <= 15 ns | 2.1252 | 2.5488 | 1.8859 | met on the schematic |
 | lvldn_delay | shifters.lvldn_delay_ns | <= 10 ns | 1.1172 | 1.4246 | 0.97846 | met on the schematic |
-| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.4925 | 0.415 | 0.583 | met on the schematic |
-| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.701 | 73.89 | 74.152 | met on the schematic |
-| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.613 | 71.371 | 73.07 | met on the schematic |
-| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.116 | -0.1461 | -0.131 | met on the extracted amp |
+| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.3347 | 0.3461 | 0.33 | met on the schematic |
+| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.893 | 74.064 | 73.977 | met on the schematic |
+| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.763 | 72.84 | 73.805 | met on the schematic |
+| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.1 | 0.076 | -0.24 | met on the extracted amp |
 | refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.001 to 0.002 | 0 to 0.003 | 0.003 to 0.027 | met on the schematic |
-| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.078 | 0.0125 | 0.082 | met on the extracted amp |
-| amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -4.4688 to 4.6453 |  |  | unmet on the extracted amp |
+| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.0825 | 0.016 | 0.087 | met on the extracted amp |
+| amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -5.5341 to 5.7728 |  |  | unmet on the extracted amp |
 | comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.9001 to 7.3288 |  |  | unmet on the schematic |
 | refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -3.224 to 3.4693 |  |  | unmet on the schematic |
 | refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -6.3584 to 6.7722 |  |  | unmet on the schematic |
 
-| bench | run time at tt (s), one ngspice thread |
+| model parameter | tt | ss | ff |
+|---|---|---|---|
+| vxl | 1.00054 | 1.00045 | 1.00069 |
+| vxh | 1.99943 | 1.99947 | 1.99936 |
+| vcm | 1.49999 | 1.49996 | 1.50001 |
+| sha_gain | 0.999824 | 0.999837 | 0.99985 |
+| sha_offset | 9.89566e-06 | 9.60683e-05 | -9.66007e-05 |
+| comp_offset | -9.65697e-06 | -9.65805e-06 | -9.63346e-06 |
+| amp_gain | 1.99943 | 1.99944 | 1.99938 |
+| amp_offset | 0.00013052 | -1.05908e-05 | 0.000154981 |
+| amp_tau | 16.5071 | 20.3294 | 16.29 |
+| amp_slew | 0.039737 | 0.0272876 | 0.054303 |
+| hold_step | -1.93167e-05 | 3.58e-05 | -0.000101667 |
+| kick_share | 0 | 0 | 0 |
+| sha_noise | 0.000252999 | 0.000222561 | 0.000291423 |
+| amp_reset_noise | 0.000537999 | 0.000455718 | 0.000645387 |
+| amp_noise | 0.000537999 | 0.000455718 | 0.000645387 |
+| comp_noise | 0.000194452 | 0.000176037 | 0.000216415 |
+| seed | 1 | 1 | 1 |
+
+| bench | wall time at tt (s) |
 |---|---|
-| amp_gain | 91 |
-| amp_loop | 116 |
-| amp_offset | 17 |
-| bias_startup | 2 |
-| comp_check | 65 |
-| conversion | 326 |
-| function | 767 |
-| refbuf_loop | 45 |
-| sha_loop | 118 |
-| shifters | 3 |
-| wakeup | 117 |
-| wakeup_fast | 119 |
+| amp_gain | 57 |
+| amp_loop | 136 |
+| amp_offset | 16 |
+| bias_startup | 3 |
+| comp_check | 53 |
+| conversion | 389 |
+| flow | 92 |
+| function | 977 |
+| logic_bench | 20 |
+| logic_reset | 0 |
+| model_agreement | 204 |
+| model_enob | 165 |
+| refbuf_loop | 79 |
+| sha_loop | 148 |
+| shifters | 2 |
+| wakeup | 131 |
+| wakeup_fast | 134 |
 
 The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clean, the planted layout fault caught by LVS):
 
@@ -86,12 +114,12 @@ The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clea
 |---|---|---|---|---|---|---|
 | amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
 
-The run times are wall-clock seconds from a deck to its last log in the same run, each run being one single-threaded ngspice while the other corners and samples ran beside it on the 8 cores, so they stand for the CPU time of the bench at tt (the 30 mismatch samples are not included).
+The wall times are seconds from a deck or command to its last file in the same run, while the other corners and samples ran beside it on the 8 cores. A deck is one single-threaded ngspice; the two model benches run their block decks side by side, one thread each. The 30 mismatch samples are not included.
 
 Note these limits of the figures:
-- The control logic runs in d_cosim and draws no current in every macro bench except `pd`, so `active_mw` counts the analog part and the level shifters only. The `pd` bench runs the synthesised logic on the kit's cells behind its supply switch.
-- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure.
-- At the crossings of the ranges (`doc/crossings.rst`, from `make crossings` on the same commit) the S/H misses its hold-error and high-end gain rows at 105 C with AVDD at 3.0 V, and the amplifier hold step reads -0.51 mV at ff, 3.0 V, 105 C. Both are listed in `signoff/pending`.
+- The control logic runs in d_cosim and draws no current in every macro bench except `pd`, so `active_mw` counts the analog part and the level shifters only. The `pd` bench runs the synthesised logic on the kit's cells behind its supply switch, at ff only.
+- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma before the S7 dummies were resized and -5.53 mV to +5.77 mV in this run.
+- `doc/crossings.rst` is from `make crossings` on commit 8cc2c41, before the S/H and the S7 dummies were changed, and is not regenerated here. The S/H and amplifier figures at the crossings after those changes come from single-bench runs, listed in `doc/failures.rst` ("S/H gain and hold error at the hot crossings", "Amplifier hold step at low supply when hot").
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
 
 ## Running it
@@ -112,7 +140,7 @@ make test
 
 `make test` builds the control logic into two d_cosim libraries with Verilator (`build/cosim/wake7` and `build/cosim/wake3`), draws the amplifier into `build/layout/amp.gds`, runs the project's own rule scripts on it (`make rules`), installs pytest if it is missing, and runs `tests/`. `make coupling` extracts the drawn amplifier with `signoff extract` and bounds the coupling of its summing node. `make signoff` runs `signoff run signoff/adc.toml`, which simulates every bench at the tt, ss and ff corners of `signoff/adc.limits.toml` and judges each row. `signoff run signoff/amp.toml` judges the drawn amplifier (DRC, LVS, extraction and its gain row). `.ci/run` runs `make test`, `make coupling` and `signoff run` on every configuration in `signoff/` on a clean clone, and prints `signoff/pending`.
 
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`), outside CI, and writes `doc/crossings.rst`. `make plots` redraws `doc/amp_layout.png`.
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`), outside CI, and writes `doc/crossings.rst`. `make plots RUN=FOLDER` redraws `doc/amp_layout.png`, and the datasheet's transfer, spectrum and wake-up plots from the sign-off run in FOLDER (`build/signoff/adc` by default).
 
 ## Pins and timing
 
@@ -154,7 +182,7 @@ The control logic is SystemVerilog in `rtl/`. `adc_ctrl` is a small always-on sl
 
 ## Model
 
-`model/adc8_model.sv` is a real-number model of the converter that runs the same RTL and computes each bit as the macro does, from block parameters that `model_enob` measures at the corner under judgement (`model/blocks.py` runs the block decks with the corner's models and netlists). `model_enob` converts a 2048-point coherent sine near Nyquist and a slow ramp in Icarus and prints the ENOB, with the DNL and INL of the ramp in its log. `model_agreement` runs one transistor conversion and compares the model's residue with the transistors' at every step. Noise in the model is an estimate from `.noise` runs.
+`model/adc8_model.sv` is a real-number model of the converter that runs the same RTL and computes each bit as the macro does, from block parameters that `model_enob` measures at the corner under judgement (`model/blocks.py` runs the block decks side by side with the corner's models and netlists). `model_enob` converts a 2048-point coherent sine near Nyquist and a slow ramp in Icarus and prints the ENOB, with the DNL and INL of the ramp in its log. `model_agreement` runs one transistor conversion and compares the model's residue with the transistors' at every step. Noise in the model is an estimate from `.noise` runs.
 
 ## Measurement
 
