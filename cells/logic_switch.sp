@@ -12,7 +12,7 @@ xm7 DVDD_CORE CORE_OFF DVDD DVDD sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p
 xm8 DVDD_CORE CORE_OFF DVDD DVDD sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit
 
 * decoupling of DVDD_CORE, behind the switch so that it leaks nothing in power-down
-xc1 VSS DVDD_CORE VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 13 fF/um2: 1.3 pF a unit; eight took the clock-edge dip at ff from 270 mV to 105 mV, twelve for under 100 mV
+xc1 VSS DVDD_CORE VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 13 fF/um2: 1.3 pF a unit; eight took the clock-edge dip at ff from 270 mV to 105 mV, twelve to 80.9 mV
 xc2 VSS DVDD_CORE VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ lv gate oxide for the most capacitance per area; its gate leakage flows only while powered
 xc3 VSS DVDD_CORE VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit
 xc4 VSS DVDD_CORE VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit

@@ -47,18 +47,22 @@ def compose(deck):
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
 
 
-def start(deck, workdir):
-    """Write one deck into its own folder of workdir and start ngspice on it, on one thread."""
+def write(deck, workdir):
+    """Write one deck into its own folder of workdir and return the folder."""
     name = os.path.splitext(os.path.basename(deck))[0]
     folder = os.path.join(workdir, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(compose(os.path.join(ROOT, deck)))
+    return folder
+
+
+def start(deck, folder):
+    """Start ngspice on the deck written in folder, on one thread."""
     print(f"blocks: running {deck} in {folder}", flush=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    return folder, process
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
 
 def finish(deck, folder, process):
@@ -74,7 +78,9 @@ def finish(deck, folder, process):
 
 def run_all(decks, workdir):
     """Run the decks side by side, one ngspice each, and return their logs by the same keys."""
-    started = {key: (deck, *start(deck, workdir)) for key, deck in decks.items()}
+    # Write every deck first, so that a deck that can't be composed stops the bench before any run starts
+    folders = {key: write(deck, workdir) for key, deck in decks.items()}
+    started = {key: (deck, folders[key], start(deck, folders[key])) for key, deck in decks.items()}
     logs = {}
     failures = []
     for key, (deck, folder, process) in started.items():
