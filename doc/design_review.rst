@@ -111,4 +111,4 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - low
      - For one clock after the release, pd_ana is low while every switch line is still clamped low, because pd_ana follows the first synchroniser stage and the clamps the second. The analog blocks are then biased with every switch open: the S/H and the G2A have no feedback and their outputs run towards a rail, and the sampling capacitor floats. The plan has no case for this window, which lasts 250 ns.
      - Kept. The window gives the bias one clock more to settle before the first sample, and it ends in the idle state, in which the S/H tracks VIN and the G2A is reset, so both recover from any rail long before the first sample. Releasing the clamps one stage earlier would hand the lines to the sequencer within a few nanoseconds of its supply returning, when a release falls just before a CLK edge.
-     - ``wakeup`` and ``wakeup_fast`` at tt, ss and ff run through the window on d_cosim with the same logic, and their first conversion after 2 us and 1 us meets the ``wakeup`` and ``wakeup_1us`` rows. ``pd`` counts the idle lines once the sequencer's reset is released and after READY (``pd_release_idle``).
+     - ``wakeup`` and ``wakeup_fast`` at tt, ss and ff run through the window on d_cosim with the same logic, and their first conversion after 2 us and 1 us meets the ``wakeup`` and ``wakeup_1us`` rows in the ``.ci/run`` of commit 3d51a2b. ``pd`` counts the idle lines once the sequencer's reset is released and after READY (``pd_release_idle``).
