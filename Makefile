@@ -8,7 +8,7 @@ SYNTH_RTL := rtl/adc_ctrl.sv rtl/adc_sequencer.sv rtl/sg13g2/adc_clock_gate.v
 CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim synth leakage layout rules coupling tables test signoff convert crossings plots flow logic clean
+.PHONY: all cosim synth leakage layout rules coupling tables test signoff mismatch convert crossings plots flow logic clean
 
 all: cosim synth layout
 
@@ -73,6 +73,10 @@ plots: layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/make_plots.py $(RUN)
 
+# Converter accuracy over mismatch: 1,000 model dies drawn from the seeds of the sign-off run in RUN
+mismatch:
+	python3 -m model.mismatch $(RUN)
+
 # Control logic through the kit's stock OpenROAD flow, RTL to detailed route
 flow:
 	flow/run_flow.sh build/flow
@@ -89,7 +93,7 @@ crossings: cosim layout
 # One conversion at the typical corner; VIN sets the input in volts
 VIN ?= 1.2345
 convert: cosim layout
-	signoff sim signoff/adc.toml convert --corner tt --at vin_volts=$(VIN)
+	signoff sim benches/convert.toml convert --corner tt --at vin_volts=$(VIN)
 
 clean:
 	rm -rf build

@@ -1,6 +1,9 @@
 * amp_gain: closed-loop gain and held-residue step of the G2A
 
-.option method=gear reltol=1e-4
+* Integrate with trapezoidal steps at reltol 1e-4 under an 8 ns ceiling
+* Against trapezoidal steps at reltol 1e-5 under 4 ns, the gains agree within 2e-5 and the hold step within 1 uV at
+* tt and ff. Gear at reltol 1e-4 under 4 ns took 5817 time points at tt against 3897.
+.option method=trap reltol=1e-4
 
 * cells that the amplifier's own configuration does not list
 .include ../cells/bias.sp
@@ -20,20 +23,21 @@ vpd pd 0 0
 vpd_b pd_b 0 {vdd}
 
 * held samples, one bit each
-vvsh vsh_src 0 pwl(0n 1.0 1252n 1.0 1257n 1 2252n 1 2257n 0.5 3252n 0.5 3257n 1.25 4252n 1.25 4257n 2 5252n 2 5257n 2.5 6252n 2.5 6257n 1.75 7252n 1.75 7257n 1)
+vvsh vsh_src 0 pwl(0 1.0 1002n 1.0 1007n 0.5 2002n 0.5 2007n 1.25 3002n 1.25 3007n 2 4002n 2 4007n 2.5 5002n 2.5 5007n 1.75)
 rvsh vsh_src vsh 100
 
-* switch lines from DVDD-level edges through the shifters, one bit a microsecond from R0 = 1 us
+* switch lines from DVDD-level edges through the shifters, one bit a microsecond
+* Bit 0 starts at its R1 at t = 0, from the operating point in reset with the far plate on VXL.
 * Lines that the macro moves on one edge share that edge: S3 off and S2r on at R0, S5 off and S6 on at F2.
-vl_rst l_rst 0 pwl(0 {dvdd} 1500n {dvdd} 1501n 0 2250n 0 2251n {dvdd} 2500n {dvdd} r=1500n)
-vl_top l_top 0 pwl(0 {dvdd} 1875n {dvdd} 1876n 0 2250n 0 2251n {dvdd} 2875n {dvdd} r=1875n)
-vl_amp l_amp 0 pwl(0 0 1625n 0 1626n {dvdd} 2000n {dvdd} 2001n 0 2625n 0 r=1625n)
-vl_smpres l_smpres 0 pwl(0 0 2000n 0 2001n {dvdd} 2250n {dvdd} 2251n 0 3000n 0 r=2000n)
-vl_hld l_hld 0 pwl(0 {dvdd} 2000n {dvdd} 2001n 0 2250n 0 2251n {dvdd} 3000n {dvdd} r=2000n)
-vl_reflo l_reflo 0 pwl(0 {dvdd} 1125n {dvdd} 1126n 0 1250n 0 1251n {dvdd} 1625n {dvdd} 1626n 0 2250n 0 2251n {dvdd}
-+ 2625n {dvdd} 2626n 0 3250n 0 3251n {dvdd} 3625n {dvdd} 3626n 0 7250n 0 7251n {dvdd} 7625n {dvdd} 7626n 0)
-vl_refhi l_refhi 0 pwl(0 0 4250n 0 4251n {dvdd} 4625n {dvdd} 4626n 0 5250n 0 5251n {dvdd} 5625n {dvdd} 5626n 0 6250n 0
-+ 6251n {dvdd} 6625n {dvdd} 6626n 0)
+vl_rst l_rst 0 pwl(0 {dvdd} 250n {dvdd} 251n 0 1000n 0 1001n {dvdd} 1250n {dvdd} r=250n)
+vl_top l_top 0 pwl(0 {dvdd} 625n {dvdd} 626n 0 1000n 0 1001n {dvdd} 1625n {dvdd} r=625n)
+vl_amp l_amp 0 pwl(0 0 375n 0 376n {dvdd} 750n {dvdd} 751n 0 1375n 0 r=375n)
+vl_smpres l_smpres 0 pwl(0 0 750n 0 751n {dvdd} 1000n {dvdd} 1001n 0 1750n 0 r=750n)
+vl_hld l_hld 0 pwl(0 {dvdd} 750n {dvdd} 751n 0 1000n 0 1001n {dvdd} 1750n {dvdd} r=750n)
+vl_reflo l_reflo 0 pwl(0 {dvdd} 375n {dvdd} 376n 0 1000n 0 1001n {dvdd} 1375n {dvdd} 1376n 0 2000n 0 2001n {dvdd}
++ 2375n {dvdd} 2376n 0)
+vl_refhi l_refhi 0 pwl(0 0 3000n 0 3001n {dvdd} 3375n {dvdd} 3376n 0 4000n 0 4001n {dvdd} 4375n {dvdd} 4376n 0 5000n 0
++ 5001n {dvdd} 5375n {dvdd} 5376n 0)
 vdvdd dvdd 0 {dvdd}
 rdrv_rst l_rst d_rst 3k
 rdrv_top l_top d_top 3k
@@ -62,37 +66,57 @@ xcs bcs cstop cap_cmim w=25.78u l=25.78u
 rcstop cstop vcm_src 100
 ccomp bcs 0 20f
 
-* A 2 ns step ceiling: against 0.5 ns at tt the gains agree within 1e-5 and the hold steps within 1 uV, in half the time
-.tran 2n 8200n
-.save v(res) v(vsh)
+.tran 8n 5900n
+.save v(res) v(vsh) v(ibias) i(vavdd)
 
 .control
 run
 
+* check that the run reached its end
+let points = length(time)
+let last = time[points - 1]
+if last < 5899n
+  echo "Error: the transient stopped at $&last s"
+  quit 1
+end
+
+* check the operating point in reset
+* With its bias started the deck draws 125 uA to 245 uA from AVDD over the corners, and almost nothing without.
+let start_ibias = v(ibias)[0]
+let start_supply = -i(vavdd)[0]
+let start_res = v(res)[0]
+echo "operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V"
+let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 400e-6)
+let wrong = wrong + (start_res lt 1.45) + (start_res gt 1.55)
+if wrong > 0
+  echo "Error: the operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 400 uA or RES 1.45 V to 1.55 V"
+  quit 1
+end
+
 * read the residue 200 ns into amplify, at F3 and at the next F0
-meas tran r0 find v(res) at=1825n > /dev/null
-meas tran h0 find v(res) at=1875n > /dev/null
-meas tran n0 find v(res) at=2125n > /dev/null
-meas tran r1 find v(res) at=2825n > /dev/null
-meas tran h1 find v(res) at=2875n > /dev/null
-meas tran n1 find v(res) at=3125n > /dev/null
-meas tran r2 find v(res) at=3825n > /dev/null
-meas tran h2 find v(res) at=3875n > /dev/null
-meas tran n2 find v(res) at=4125n > /dev/null
-meas tran r3 find v(res) at=4825n > /dev/null
-meas tran h3 find v(res) at=4875n > /dev/null
-meas tran n3 find v(res) at=5125n > /dev/null
-meas tran r4 find v(res) at=5825n > /dev/null
-meas tran h4 find v(res) at=5875n > /dev/null
-meas tran n4 find v(res) at=6125n > /dev/null
-meas tran r5 find v(res) at=6825n > /dev/null
-meas tran h5 find v(res) at=6875n > /dev/null
-meas tran n5 find v(res) at=7125n > /dev/null
+meas tran r0 find v(res) at=575n > /dev/null
+meas tran h0 find v(res) at=625n > /dev/null
+meas tran n0 find v(res) at=875n > /dev/null
+meas tran r1 find v(res) at=1575n > /dev/null
+meas tran h1 find v(res) at=1625n > /dev/null
+meas tran n1 find v(res) at=1875n > /dev/null
+meas tran r2 find v(res) at=2575n > /dev/null
+meas tran h2 find v(res) at=2625n > /dev/null
+meas tran n2 find v(res) at=2875n > /dev/null
+meas tran r3 find v(res) at=3575n > /dev/null
+meas tran h3 find v(res) at=3625n > /dev/null
+meas tran n3 find v(res) at=3875n > /dev/null
+meas tran r4 find v(res) at=4575n > /dev/null
+meas tran h4 find v(res) at=4625n > /dev/null
+meas tran n4 find v(res) at=4875n > /dev/null
+meas tran r5 find v(res) at=5575n > /dev/null
+meas tran h5 find v(res) at=5625n > /dev/null
+meas tran n5 find v(res) at=5875n > /dev/null
 
 * print each bit's settling for the model: residue 100 ns and 200 ns into amplify, at F3 and at the next F0
 let k = 0
 repeat 6
-  let t_f2 = 1625n + k*1000n
+  let t_f2 = 375n + k*1000n
   let t_a = t_f2 + 100n
   meas tran early find v(res) at=$&t_a > /dev/null
   let t_b = t_f2 + 200n
@@ -112,8 +136,8 @@ end
 
 * take the steepest slope of the two full-scale steps
 let slope = deriv(v(res))
-meas tran rise max slope from=2625n to=2875n > /dev/null
-meas tran fall min slope from=5625n to=5875n > /dev/null
+meas tran rise max slope from=1375n to=1625n > /dev/null
+meas tran fall min slope from=4375n to=4625n > /dev/null
 echo "model slew: $&rise $&fall V/s"
 
 * form the gain from mid-scale to each level
@@ -163,6 +187,9 @@ if abs(step) > abs(worst)
   let worst = step
 end
 echo "hold_step_mv = $&worst"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 
 .end

@@ -13,115 +13,144 @@ vvxh vxh_src 0 2.0
 rvxh vxh_src vxh 100
 vvxl vxl_src 0 1.0
 rvxl vxl_src vxl 100
-vvsh vsh_src 0 1.75
+
+* held sample, with a 4 mV step for the overshoot
+vvsh vsh_src 0 pwl(0 1.75 20n 1.75 21n 1.754)
 rvsh vsh_src vsh 100
 
-* bias from the real cell, one output for each copy
+* bias from the real cell
 vpd pd 0 0
 vpd_b pd_b 0 {vdd}
-xbias avdd 0 pd pd_b ibias1 ibias2 ibias3 ibias4 ibias5 bias
+xbias avdd 0 pd pd_b ib_sha ibias ib_comp ib_rlo ib_rhi bias
 
-* reset: S4 and S7 closed, far plate on VXL, S/H away
-xdut1 avdd 0 vcm vsh vxh vxl out1 res1 ibias1 off on on off on off off on on off off on amp
-vinj1 res1 out1 dc 0 ac 0
-iinj1 0 out1 dc 0 ac 0
-xs2rn1 res1 off bcs1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2rp1 res1 on bcs1 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs3n1 vsh on bcs1 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs3p1 vsh off bcs1 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs1 bcs1 vcm_src cap_cmim w=25.78u l=25.78u
+* switch lines at AVDD times their gain, which the control section sets for each case
+erst p_rst 0 on 0 1
+etop p_top 0 on 0 1
+ereflo p_reflo 0 on 0 1
+eamp p_amp 0 on 0 0
+es2r p_s2r 0 on 0 0
+es3 p_s3 0 on 0 1
+erst_b p_rst_b 0 on p_rst 1
+etop_b p_top_b 0 on p_top 1
+ereflo_b p_reflo_b 0 on p_reflo 1
+eamp_b p_amp_b 0 on p_amp 1
+es2r_b p_s2r_b 0 on p_s2r 1
+es3_b p_s3_b 0 on p_s3 1
 
-* amplify: S7 and S6 closed, S/H away
-xdut2 avdd 0 vcm vsh vxh vxl out2 res2 ibias2 off on off on on off off on off on on off amp
-vinj2 res2 out2 dc 0 ac 0
-iinj2 0 out2 dc 0 ac 0
-xs2rn2 res2 off bcs2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2rp2 res2 on bcs2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs3n2 vsh on bcs2 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs3p2 vsh off bcs2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs2 bcs2 vcm_src cap_cmim w=25.78u l=25.78u
-* give the summing node a DC path that is open at AC, because it floats in this phase
-lop2 res2 xdut2.x 1g
+* device under test, the loop broken between OUT and RES
+xdut avdd 0 vcm vsh vxh vxl out res ibias off on p_rst p_rst_b p_top p_top_b off on p_reflo p_reflo_b p_amp p_amp_b amp
+vinj res out dc 0 ac 0
+iinj 0 out dc 0 ac 0
 
-* hold with the S/H capacitor on RES through S2r
-xdut3 avdd 0 vcm vsh vxh vxl out3 res3 ibias3 off on off on off on off on off on off on amp
-vinj3 res3 out3 dc 0 ac 0
-iinj3 0 out3 dc 0 ac 0
-xs2rn3 res3 on bcs3 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2rp3 res3 off bcs3 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs3n3 vsh off bcs3 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs3p3 vsh on bcs3 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs3 bcs3 vcm_src cap_cmim w=25.78u l=25.78u
-lop3 res3 xdut3.x 1g
+* S/H capacitor on RES through S2r, or away on VSH through S3
+xs2rn res p_s2r bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2rp res p_s2r_b bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xs3n vsh p_s3 bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs3p vsh p_s3_b bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcs bcs vcm_src cap_cmim w=25.78u l=25.78u
 
-* hold without the S/H capacitor
-xdut4 avdd 0 vcm vsh vxh vxl out4 res4 ibias4 off on off on off on off on off on off on amp
-vinj4 res4 out4 dc 0 ac 0
-iinj4 0 out4 dc 0 ac 0
-xs2rn4 res4 off bcs4 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2rp4 res4 on bcs4 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs3n4 vsh on bcs4 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs3p4 vsh off bcs4 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs4 bcs4 vcm_src cap_cmim w=25.78u l=25.78u
-lop4 res4 xdut4.x 1g
+* give the summing node a DC path that is open at AC, because it floats outside reset
+lop res xdut.x 1g
 
-* amplify with a 4 mV step on the held sample, for the overshoot
-vstep vsh5_src 0 pwl(0 1.75 300n 1.75 301n 1.754)
-rstep vsh5_src vsh5 100
-xdut5 avdd 0 vcm vsh5 vxh vxl res5 res5 ibias5 off on off on on off off on off on on off amp
-xs2rn5 res5 off bcs5 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2rp5 res5 on bcs5 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs3n5 vsh5 on bcs5 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs3p5 vsh5 off bcs5 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs5 bcs5 vcm_src cap_cmim w=25.78u l=25.78u
-lop5 res5 xdut5.x 1g
-
-.save v(out1) v(res1) v(out2) v(res2) v(out3) v(res3) v(out4) v(res4) v(res5) i(vinj1) i(vinj2) i(vinj3) i(vinj4)
+.save v(out) v(res) i(vinj) v(ibias) i(vavdd)
 
 .control
-* inject the series voltage, then the shunt current, at every break at once
-alter vinj1 ac = 1
-alter vinj2 ac = 1
-alter vinj3 ac = 1
-alter vinj4 ac = 1
-ac dec 40 1k 10g
-let tv1 = -v(out1)/v(res1)
-let tv2 = -v(out2)/v(res2)
-let tv3 = -v(out3)/v(res3)
-let tv4 = -v(out4)/v(res4)
-set vplot = $curplot
-alter vinj1 ac = 0
-alter vinj2 ac = 0
-alter vinj3 ac = 0
-alter vinj4 ac = 0
-alter iinj1 ac = 1
-alter iinj2 ac = 1
-alter iinj3 ac = 1
-alter iinj4 ac = 1
-ac dec 40 1k 10g
+foreach case 1 2 3 4
 
-* write the two return ratios of each case
-let ti = -(1 + i(vinj1))/i(vinj1)
-let tv = {$vplot}.tv1
-wrdata loop_reset.txt tv ti
-let ti = -(1 + i(vinj2))/i(vinj2)
-let tv = {$vplot}.tv2
-wrdata loop_amplify.txt tv ti
-let ti = -(1 + i(vinj3))/i(vinj3)
-let tv = {$vplot}.tv3
-wrdata loop_hold_cs.txt tv ti
-let ti = -(1 + i(vinj4))/i(vinj4)
-let tv = {$vplot}.tv4
-wrdata loop_hold.txt tv ti
+  * set the switch lines of the case
+  if $case = 1
+    set name = loop_reset
+    alter erst gain = 1
+    alter etop gain = 1
+    alter ereflo gain = 1
+    alter eamp gain = 0
+    alter es2r gain = 0
+    alter es3 gain = 1
+  end
+  if $case = 2
+    set name = loop_amplify
+    alter erst gain = 0
+    alter etop gain = 1
+    alter ereflo gain = 0
+    alter eamp gain = 1
+    alter es2r gain = 0
+    alter es3 gain = 1
+  end
+  if $case = 3
+    set name = loop_hold_cs
+    alter erst gain = 0
+    alter etop gain = 0
+    alter ereflo gain = 0
+    alter eamp gain = 0
+    alter es2r gain = 1
+    alter es3 gain = 0
+  end
+  if $case = 4
+    set name = loop_hold
+    alter erst gain = 0
+    alter etop gain = 0
+    alter ereflo gain = 0
+    alter eamp gain = 0
+    alter es2r gain = 0
+    alter es3 gain = 1
+  end
 
-* read the overshoot of a small amplify step
-tran 0.1n 700n
-meas tran before find v(res5) at=300n > /dev/null
-meas tran after find v(res5) at=700n > /dev/null
-meas tran low min v(res5) from=300n to=700n > /dev/null
+  * check the operating point
+  * With its bias started the deck draws 125 uA to 245 uA from AVDD over the corners, and almost nothing without.
+  op
+  let start_ibias = v(ibias)
+  let start_supply = -i(vavdd)
+  let start_res = v(res)
+  echo "$name operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V"
+  let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 400e-6)
+  let wrong = wrong + (start_res lt 1.45) + (start_res gt 1.55)
+  if wrong > 0
+    echo "Error: the $name operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 400 uA or RES 1.45 V to 1.55 V"
+    quit 1
+  end
+
+  * inject the series voltage, then the shunt current, and write the two return ratios
+  alter vinj ac = 1
+  ac dec 40 1k 10g
+  let tv = -v(out)/v(res)
+  set vplot = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 1k 10g
+  alter iinj ac = 0
+  let ti = -(1 + i(vinj))/i(vinj)
+  let tv = {$vplot}.tv
+  wrdata {$name}.txt tv ti
+end
+
+* read the overshoot of a small step in amplify
+alter erst gain = 0
+alter etop gain = 1
+alter ereflo gain = 0
+alter eamp gain = 1
+alter es2r gain = 0
+alter es3 gain = 1
+tran 0.5n 420n
+let points = length(time)
+let last = time[points - 1]
+if last < 419n
+  echo "Error: the transient stopped at $&last s"
+  quit 1
+end
+let start_res = v(res)[0]
+if (start_res lt 1.45) + (start_res gt 1.55) > 0
+  echo "Error: RES starts the transient at $&start_res V, outside 1.45 V to 1.55 V"
+  quit 1
+end
+meas tran before find v(res) at=20n > /dev/null
+meas tran after find v(res) at=420n > /dev/null
+meas tran low min v(res) from=20n to=420n > /dev/null
 let swing = before - after
 let overshoot = 100*(after - low)/swing
 echo "amplify step of 8 mV on RES: overshoot $&overshoot %"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 
 .end

@@ -23,11 +23,11 @@ vvx vx_src 0 1.0
 rvxl vx_src vxl 100
 rvsh vx_src vsh 100
 
-* one bit from idle, R0 at 0: reset until R2, far plate on VXL until F2, then amplify
-vl_rst l_rst 0 pwl(0 {dvdd} 500n {dvdd} 501n 0)
+* one bit from the operating point in reset: R2 at 50 ns, far plate on VXL until F2, then amplify
+vl_rst l_rst 0 pwl(0 {dvdd} 50n {dvdd} 51n 0)
 vl_top l_top 0 {dvdd}
-vl_reflo l_reflo 0 pwl(0 {dvdd} 625n {dvdd} 626n 0)
-vl_amp l_amp 0 pwl(0 0 625n 0 626n {dvdd})
+vl_reflo l_reflo 0 pwl(0 {dvdd} 175n {dvdd} 176n 0)
+vl_amp l_amp 0 pwl(0 0 175n 0 176n {dvdd})
 vl_off l_off 0 0
 rdrv_rst l_rst d_rst 3k
 rdrv_top l_top d_top 3k
@@ -46,18 +46,42 @@ xs3n vsh avdd bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xs3p vsh 0 bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcs bcs vcm_src cap_cmim w=25.78u l=25.78u
 
-.tran 0.2n 850n
-.save v(res) v(vcm)
+.tran 2n 400n
+.save v(res) v(vcm) v(ibias) i(vavdd)
 
 .control
 run
 
+* check that the run reached its end
+let points = length(time)
+let last = time[points - 1]
+if last < 399n
+  echo "Error: the transient stopped at $&last s"
+  quit 1
+end
+
+* check the operating point in reset
+* With its bias started the deck draws 125 uA to 245 uA from AVDD over the corners, and almost nothing without.
+let start_ibias = v(ibias)[0]
+let start_supply = -i(vavdd)[0]
+let start_res = v(res)[0]
+echo "operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V"
+let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 400e-6)
+let wrong = wrong + (start_res lt 1.45) + (start_res gt 1.55)
+if wrong > 0
+  echo "Error: the operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 400 uA or RES 1.45 V to 1.55 V"
+  quit 1
+end
+
 * read RES 200 ns into amplify, halve its distance from VCM
-meas tran r find v(res) at=825n > /dev/null
-meas tran c find v(vcm) at=825n > /dev/null
+meas tran r find v(res) at=375n > /dev/null
+meas tran c find v(vcm) at=375n > /dev/null
 let offset = 500*(r - c)
 echo "residue $&r V against VCM $&c V"
 echo "offset_mv = $&offset"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 
 .end

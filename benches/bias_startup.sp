@@ -52,5 +52,8 @@ meas tran iavdd_pd avg i(vavdd) from=4u to=4.9u > /dev/null
 
 let settle = worst*1e6
 echo "settle_us = $&settle"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

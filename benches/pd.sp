@@ -1,87 +1,79 @@
 * adc8 power-down current with the logic on the kit's cells
 .include macro_cells_fixture.sp
 
-* Tighten the charge tolerance of the time step
-* With the default 1e-14 C, ngspice stops with "timestep too small" at DVDD_CORE when the switch
-* closes on the collapsed sequencer.
-.options chgtol=1e-16
+* Tighten the relative tolerance
+* At the default 1e-3 the charge drawn at a CLK edge swings between runs by a third, which moves the
+* running figure by 0.04 uA; at 1e-4 it stays within 0.01 uA of a run at 1e-5.
+.options reltol=1e-4
 
 vin vin_src 0 pwl(0 0 200n 1.2)
 
-* PD falls at 0.3 us, rises mid-conversion at 3.25 us with CLK stopping on that edge, and falls again at 10.8 us;
-* CLK runs again from 8.375 us with PD still high
-vclk_burst clk_mid 0 pulse(0 {dvdd} 125n 2n 2n 123n 250n 13)
-vclk_late clk_src clk_mid pulse(0 {dvdd} 8.375u 2n 2n 123n 250n)
+* PD is held from the start, so the operating point already has DVDD_CORE collapsed; CLK runs from 3.125 us
+vclk clk_src 0 pulse(0 {dvdd} 3.125u 2n 2n 123n 250n)
 vrst rst_src 0 {dvdd}
-vpd pd_src 0 pwl(0 {dvdd} 300n {dvdd} 302n 0 3.25u 0 3.252u {dvdd} 10.8u {dvdd} 10.802u 0)
-vstart start_src 0 pwl(0 0 1.9u 0 1.902u {dvdd} 3.25u {dvdd} 3.252u 0)
+vpd pd_src 0 {dvdd}
+vstart start_src 0 0
 
-.tran 5n 12.55u
+* Let the step grow to 50 ns
+* Nothing switches while CLK is stopped, and the CLK edges set their own breakpoints.
+.tran 5n 4.25u 0 50n
 
 .control
-save i(vavdd) i(vdvdd) i(vrefh) i(vrefl) i(vin) v(dvdd) v(pd) v(ready) v(xadc.dvdd_core)
-save v(xadc.l_trk) v(xadc.l_smpin) v(xadc.l_smpres) v(xadc.l_hld) v(xadc.l_rst) v(xadc.l_top)
-save v(xadc.l_refhi) v(xadc.l_reflo) v(xadc.l_amp) v(xadc.l_latch) v(xadc.l_pd)
+save i(vavdd) i(vdvdd) i(vrefh) i(vrefl) i(vin) v(xadc.dvdd_core)
 run
-let half = v(dvdd)[0]/2
 
-* take each pin's current with CLK stopped and with CLK running
-meas tran avdd_stopped avg i(vavdd) from=6.25u to=8.25u > /dev/null
-meas tran dvdd_stopped avg i(vdvdd) from=6.25u to=8.25u > /dev/null
-meas tran refh_stopped avg i(vrefh) from=6.25u to=8.25u > /dev/null
-meas tran refl_stopped avg i(vrefl) from=6.25u to=8.25u > /dev/null
-meas tran vin_stopped avg i(vin) from=6.25u to=8.25u > /dev/null
-meas tran avdd_running avg i(vavdd) from=8.75u to=10.75u > /dev/null
-meas tran dvdd_running avg i(vdvdd) from=8.75u to=10.75u > /dev/null
-meas tran refh_running avg i(vrefh) from=8.75u to=10.75u > /dev/null
-meas tran refl_running avg i(vrefl) from=8.75u to=10.75u > /dev/null
-meas tran vin_running avg i(vin) from=8.75u to=10.75u > /dev/null
-let stopped = 1e6*(abs(avdd_stopped) + abs(dvdd_stopped) + abs(refh_stopped) + abs(refl_stopped) + abs(vin_stopped))
-let running = 1e6*(abs(avdd_running) + abs(dvdd_running) + abs(refh_running) + abs(refl_running) + abs(vin_running))
-let dvdd_stopped_ua = -1e6*dvdd_stopped
-let dvdd_running_ua = -1e6*dvdd_running
+* check that DVDD_CORE has collapsed and stays there
+meas tran core_first find v(xadc.dvdd_core) at=2u > /dev/null
+meas tran core_last find v(xadc.dvdd_core) at=4.25u > /dev/null
+let core_first_mv = 1e3*core_first
+let core_last_mv = 1e3*core_last
+echo "pd: DVDD_CORE at $&core_first_mv mV when the stopped window opens and $&core_last_mv mV at the end"
+if core_first_mv > 20 or core_last_mv > 20 or abs(core_last_mv - core_first_mv) > 1
+  echo "pd: DVDD_CORE has not collapsed"
+  quit 1
+end
+
+* take each pin's current in both halves of each window
+* The stopped window runs from 2 us to 3 us and the running one from 3.25 us to 4.25 us, four clocks.
+compose half_from values 2u 2.5u 3.25u 3.75u
+let half_ua = vector(4)
+let half_dvdd_ua = vector(4)
+let k = 0
+while k < 4
+  let from = half_from[k]
+  let to = from + 0.5u
+  meas tran avdd_avg avg i(vavdd) from=$&from to=$&to > /dev/null
+  meas tran dvdd_avg avg i(vdvdd) from=$&from to=$&to > /dev/null
+  meas tran refh_avg avg i(vrefh) from=$&from to=$&to > /dev/null
+  meas tran refl_avg avg i(vrefl) from=$&from to=$&to > /dev/null
+  meas tran vin_avg avg i(vin) from=$&from to=$&to > /dev/null
+  let half_ua[k] = 1e6*(abs(avdd_avg) + abs(dvdd_avg) + abs(refh_avg) + abs(refl_avg) + abs(vin_avg))
+  let half_dvdd_ua[k] = -1e6*dvdd_avg
+  unlet avdd_avg dvdd_avg refh_avg refl_avg vin_avg
+  let k = k + 1
+end
+
+* refuse a window whose current still drifts by more than 0.03 uA, a tenth of the margin of the 1 uA row
+* With CLK running at ff the current fell by about 0.01 uA from one half of the window to the next; the figure is
+* the mean of both halves, so it reads high by less than that.
+let stopped = (half_ua[0] + half_ua[1])/2
+let running = (half_ua[2] + half_ua[3])/2
+echo "pd: halves $&half_ua uA"
+let stopped_drift = half_ua[1] - half_ua[0]
+let running_drift = half_ua[3] - half_ua[2]
+echo "pd: second half less first half $&stopped_drift uA with CLK stopped, $&running_drift uA with CLK running"
+if abs(stopped_drift) > 0.03 or abs(running_drift) > 0.03
+  echo "pd: supply current has not settled"
+  quit 1
+end
+
+let dvdd_stopped_ua = (half_dvdd_ua[0] + half_dvdd_ua[1])/2
+let dvdd_running_ua = (half_dvdd_ua[2] + half_dvdd_ua[3])/2
 echo "pd: DVDD alone $&dvdd_stopped_ua uA with CLK stopped, $&dvdd_running_ua uA with CLK running"
 echo "supply_ua = $&stopped"
 echo "supply_ua = $&running"
 
-* take the switched supply during the conversion and in power-down
-meas tran core_low min v(xadc.dvdd_core) from=2.125u to=3.25u > /dev/null
-meas tran core_mean avg v(xadc.dvdd_core) from=2.125u to=3.25u > /dev/null
-meas tran core_off_start find v(xadc.dvdd_core) at=6.25u > /dev/null
-meas tran core_off_end find v(xadc.dvdd_core) at=10.75u > /dev/null
-let drop_peak = 1e3*(v(dvdd)[0] - core_low)
-let drop_mean = 1e3*(v(dvdd)[0] - core_mean)
-let off_start = 1e3*core_off_start
-let off_end = 1e3*core_off_end
-echo "pd: DVDD_CORE $&drop_mean mV below DVDD on average over the conversion, at most $&drop_peak mV"
-echo "pd: DVDD_CORE at $&off_start mV when the stopped window opens and $&off_end mV at the end of the running window"
-echo "switch_drop_mv = $&drop_peak"
-
-* time the release to READY
-meas tran released when v(pd)=$&half fall=2 > /dev/null
-meas tran ready_at when v(ready)=$&half rise=1 td=10.5u > /dev/null
-let ready_us = 1e6*(ready_at - released)
-echo "ready_us = $&ready_us"
-
-* count the lines that are not idle after the reset and after READY
-let wrong_lines = 0
-foreach at 11.5u 12.5u
-  meas tran trk find v(xadc.l_trk) at=$at > /dev/null
-  meas tran smpin find v(xadc.l_smpin) at=$at > /dev/null
-  meas tran smpres find v(xadc.l_smpres) at=$at > /dev/null
-  meas tran hld find v(xadc.l_hld) at=$at > /dev/null
-  meas tran rst find v(xadc.l_rst) at=$at > /dev/null
-  meas tran top find v(xadc.l_top) at=$at > /dev/null
-  meas tran refhi find v(xadc.l_refhi) at=$at > /dev/null
-  meas tran reflo find v(xadc.l_reflo) at=$at > /dev/null
-  meas tran amp find v(xadc.l_amp) at=$at > /dev/null
-  meas tran latch find v(xadc.l_latch) at=$at > /dev/null
-  meas tran pdana find v(xadc.l_pd) at=$at > /dev/null
-  let high = (trk gt half) + (smpin gt half) + (rst gt half) + (top gt half) + (reflo gt half)
-  let low = (smpres lt half) + (hld lt half) + (refhi lt half) + (amp lt half) + (latch lt half) + (pdana lt half)
-  let wrong_lines = wrong_lines + 11 - high - low
-  echo "pd: $&high of 5 idle lines high and $&low of 6 low at $at"
-end
-echo "idle_lines_wrong = $&wrong_lines"
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

@@ -64,9 +64,10 @@ xcf_h2 fp_h2 0 cap_cmim w=25.8u l=25.8u
 xcl_h2 out_h2 0 cap_cmim w=31.62u l=31.62u
 
 * step cases: far plate held at the opposite level until R0, then on its buffer from R1
-* The lines come from the logic through 3 kOhm and a shifter each, as p_amp and p_ref do in the macro.
-vl_amp l_amp_src 0 pwl(0 {dvdd} 750n {dvdd} 751n 0)
-vl_ref l_ref_src 0 pwl(0 0 1000n 0 1001n {dvdd})
+* The lines come from the logic through 3 kOhm and a shifter each, as p_amp and p_ref do in the macro. The transient
+* starts from the operating point with the far plate held, so R0 comes 50 ns in.
+vl_amp l_amp_src 0 pwl(0 {dvdd} 50n {dvdd} 51n 0)
+vl_ref l_ref_src 0 pwl(0 0 300n 0 301n {dvdd})
 vstart_l start_l 0 2.5
 vstart_h start_h 0 0.5
 
@@ -118,8 +119,63 @@ xcl_ht2 out_ht2 0 cap_cmim w=31.62u l=31.62u
 
 .option method=gear reltol=1e-4
 .save v(tapl) v(taph) v(out_l0) v(fb_l0) i(vinj_l0) v(out_l1) v(fb_l1) i(vinj_l1) v(out_l2) v(fb_l2) i(vinj_l2) v(out_h0) v(fb_h0) i(vinj_h0) v(out_h1) v(fb_h1) i(vinj_h1) v(out_h2) v(fb_h2) i(vinj_h2) v(fp_lt0) v(fp_lt2) v(fp_ht0) v(fp_ht2)
++ v(vcm) v(ib_l0) v(ib_h0) v(ib_lt0) v(ib_ht0) v(out_lt0) v(out_ht0)
 
 .control
+* start the step cases from the operating point and check it before any figure
+tran 0.5n 560n
+let tap_lo = v(tapl)[0]
+let tap_mid = v(vcm)[0]
+let tap_hi = v(taph)[0]
+let bias_lo = v(ib_l0)[0]
+let bias_hi = v(ib_h0)[0]
+echo "refbuf_loop: taps $&tap_lo V, $&tap_mid V, $&tap_hi V; bias lines $&bias_lo V, $&bias_hi V"
+let bad = 0
+if abs(tap_lo - 1.0) > 0.01 | abs(tap_mid - 1.5) > 0.01 | abs(tap_hi - 2.0) > 0.01
+  echo "refbuf_loop: a ladder tap is more than 10 mV from its level"
+  let bad = 1
+end
+if v(ib_l0)[0] < 0.5 | v(ib_h0)[0] < 0.5 | v(ib_lt0)[0] < 0.5 | v(ib_ht0)[0] < 0.5
+  echo "refbuf_loop: a bias line is below 0.5 V, so its bias cell has not started"
+  let bad = 1
+end
+if abs(v(out_l0)[0] - tap_lo) > 0.02 | abs(v(out_h0)[0] - tap_hi) > 0.02
+  echo "refbuf_loop: a loop buffer is more than 20 mV from its tap"
+  let bad = 1
+end
+if abs(v(out_lt0)[0] - tap_lo) > 0.02 | abs(v(out_ht0)[0] - tap_hi) > 0.02
+  echo "refbuf_loop: a step buffer is more than 20 mV from its tap"
+  let bad = 1
+end
+if bad = 1
+  echo "refbuf_loop: no figure from this operating point"
+  quit 1
+end
+
+* take the far plate 250 ns after R1
+meas tran vxl find v(tapl) at=550n > /dev/null
+meas tran vxh find v(taph) at=550n > /dev/null
+meas tran e0 find v(fp_lt0) at=550n > /dev/null
+meas tran e2 find v(fp_lt2) at=550n > /dev/null
+let err0 = abs(e0 - vxl)*1e3
+let err2 = abs(e2 - vxl)*1e3
+let err = err0
+if err2 > err0
+  let err = err2
+end
+echo "refbuf_lo: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
+echo "farplate_error_mv = $&err"
+meas tran e0 find v(fp_ht0) at=550n > /dev/null
+meas tran e2 find v(fp_ht2) at=550n > /dev/null
+let err0 = abs(e0 - vxh)*1e3
+let err2 = abs(e2 - vxh)*1e3
+let err = err0
+if err2 > err0
+  let err = err2
+end
+echo "refbuf_hi: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
+echo "farplate_error_mv = $&err"
+
 * inject into one loop at a time, voltage then current
 foreach n l0 l1 l2 h0 h1 h2
   echo "refbuf_loop: loop $n"
@@ -137,29 +193,7 @@ foreach n l0 l1 l2 h0 h1 h2
   alter iinj_$n ac = 0
 end
 
-* take the far plate 250 ns after R1
-tran 0.5n 1.5u
-meas tran vxl find v(tapl) at=1.25u > /dev/null
-meas tran vxh find v(taph) at=1.25u > /dev/null
-meas tran e0 find v(fp_lt0) at=1.25u > /dev/null
-meas tran e2 find v(fp_lt2) at=1.25u > /dev/null
-let err0 = abs(e0 - vxl)*1e3
-let err2 = abs(e2 - vxl)*1e3
-let err = err0
-if err2 > err0
-  let err = err2
-end
-echo "refbuf_lo: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
-echo "farplate_error_mv = $&err"
-meas tran e0 find v(fp_ht0) at=1.25u > /dev/null
-meas tran e2 find v(fp_ht2) at=1.25u > /dev/null
-let err0 = abs(e0 - vxh)*1e3
-let err2 = abs(e2 - vxh)*1e3
-let err = err0
-if err2 > err0
-  let err = err2
-end
-echo "refbuf_hi: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
-echo "farplate_error_mv = $&err"
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

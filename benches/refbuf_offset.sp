@@ -23,11 +23,33 @@ xhi avdd 0 taph vxh vxh ib_hi pd pd_b refbuf_hi
 .option method=gear reltol=1e-4
 
 .control
+* check the bias and the ladder before taking any figure
 op
+let i_bias = i(vsha)*1e6
+echo "refbuf_offset: bias $&i_bias uA"
+if i_bias < 2 | i_bias > 10
+  echo "refbuf_offset: bias current out of 2 uA to 10 uA, no figure"
+  quit 1
+end
+if abs(v(vcm) - 1.5) > 0.05
+  echo "refbuf_offset: VCM $&v(vcm) V is more than 50 mV from 1.5 V, no figure"
+  quit 1
+end
+
+* print each buffer against its tap and each tap against its ideal level
 let lo = (v(vxl) - v(tapl))*1e3
 let hi = (v(vxh) - v(taph))*1e3
+let tap_lo = (v(tapl) - 1.0)*1e3
+let tap_mid = (v(vcm) - 1.5)*1e3
+let tap_hi = (v(taph) - 2.0)*1e3
 echo "refbuf_offset: VXL $&v(vxl) V at tap $&v(tapl) V, VXH $&v(vxh) V at tap $&v(taph) V, VCM $&v(vcm) V"
 echo "lo_offset_mv = $&lo"
 echo "hi_offset_mv = $&hi"
+echo "tap_lo_error_mv = $&tap_lo"
+echo "tap_mid_error_mv = $&tap_mid"
+echo "tap_hi_error_mv = $&tap_hi"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

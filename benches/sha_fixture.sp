@@ -1,6 +1,17 @@
 * sample-and-hold with its comparator, far plate and phase lines
 .option method=gear reltol=1e-4
 
+* start each operating point near its solution, with B below VCM as at 0 s
+* Current-fed diodes make the first Newton attempt fail, and dynamic gmin stepping then takes about 550 iterations for
+* each operating point. From these guesses one takes about 75 at tt and ff, and ss still falls back to gmin stepping.
+.nodeset v(xbias.vn)=0.67 v(xbias.vp)={vdd-0.76} v(xbias.vr)=0.067 v(xbias.vr1)=0.05 v(xbias.vr2)=0.033 v(xbias.vr3)=0.017
++ v(xbias.st)=0.018 v(xbias.su1)={vdd-0.25} v(xbias.su2)={vdd-0.56} v(xbias.su3)={vdd-0.95}
+.nodeset v(ib_sha)=0.7 v(ib_comp)=0.7 v(xdut.vbp)={vdd-0.74} v(xdut.vcp)={vdd-1.07} v(xdut.vcn)=0.96 v(xdut.mirror)=0.67
++ v(xdut.tail)=0.65 v(xdut.fold1)={vdd-0.2} v(xdut.fold2)={vdd-0.25} v(xdut.sink1)=0.23 v(xdut.sink2)=0.23
++ v(out)=1.5 v(xdut.t)=1.5
+.nodeset v(xcomp.vcas)={vdd-1.28} v(xcomp.tail)=0.62 v(xcomp.casn)=1.6 v(xcomp.casp)=0.81 v(xcomp.pren)={vdd}
++ v(xcomp.prep)={vdd-1.45} v(xcomp.r1)={vdd} v(xcomp.r2)={vdd-0.57}
+
 * supplies and bias
 vavdd avdd 0 {vdd}
 vasha avdd_sha 0 {vdd}

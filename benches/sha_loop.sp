@@ -1,7 +1,7 @@
 * sample-and-hold loop stability and hold error
 .include sha_fixture.sp
 
-.save v(out) v(fb) v(vin) v(res) v(xdut.t) v(dvdd) i(vasha) i(vinj)
+.save v(out) v(fb) v(vin) v(res) v(vcm) v(xdut.t) v(dvdd) i(vasha) i(vamp) i(vinj)
 
 .control
 * set the switch configuration of each loop case
@@ -12,11 +12,23 @@ compose trk_set values 1 1 0 0
 compose hld_set values 0 0 1 1
 compose amp_set values 0 1 0 1
 
-* read the line level for the AC runs
+* check the operating point in track and read the line level for the AC runs
 op
 let level = v(dvdd)
 set level = $&level
 echo "DVDD $level V"
+let i_bias = i(vamp)*1e6
+let i_sha = -i(vasha)*1e6
+let out_vcm = (v(out) - v(vcm))*1e3
+echo "sha_loop: bias $&i_bias uA, S/H supply $&i_sha uA, OUT - VCM $&out_vcm mV in track"
+if i_bias < 2 | i_bias > 10 | i_sha < 50 | i_sha > 300
+  echo "sha_loop: bias or S/H supply current out of range, no figure"
+  quit 1
+end
+if abs(out_vcm) > 50
+  echo "sha_loop: OUT is more than 50 mV from VCM in track, no figure"
+  quit 1
+end
 
 * break the loop in track and hold, far plate off and on
 set k = 0
@@ -52,11 +64,17 @@ end
 alter vinj ac = 0
 alter iinj ac = 0
 
-* hold transient over five periods
+* hold transient over five periods, to the last held residue at 14.375 us
+* Under a 10 ns step ceiling the hold error at tt reads 1.3 uV below its value under 5 ns, with both gains within
+* 0.01 dB, in three quarters of the time; the convergence check is in the README.
 echo "hold transient"
 alter rdc_top resistance = 1e15
-tran 0.5n 15u
+tran 0.5n 14.4u 0 10n
 let err_max = 0
+
+* read the top plate as its distance from 1.5 V
+* meas keeps seven digits, 1 uV at 1.5 V, and the top plate moves by about 100 uV between the held samples of a gain.
+let t_dev = v(xdut.t) - 1.5
 let found = 0
 let p = 0
 repeat 5
@@ -74,7 +92,7 @@ repeat 5
   let v_b_out = -99
   meas tran v_a_in find v(vin) at=$&t_a_s > /dev/null
   meas tran v_a_out find v(out) at=$&t_a_f3 > /dev/null
-  meas tran v_a_t find v(xdut.t) at=$&t_a_f3 > /dev/null
+  meas tran v_a_t find t_dev at=$&t_a_f3 > /dev/null
   meas tran v_b_in find v(res) at=$&t_b_s > /dev/null
   meas tran v_b_out find v(out) at=$&t_b_f3 > /dev/null
   if v_a_in > -9 & v_a_out > -9 & v_a_t > -9 & v_b_in > -9 & v_b_out > -9
@@ -121,5 +139,8 @@ end
 meas tran i_avg avg i(vasha) from=0.5u to=3.5u > /dev/null
 let i_ua = -i_avg*1e6
 echo "sha supply current $&i_ua uA"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

@@ -59,5 +59,8 @@ let static = vecmax(st)*1e9
 echo "lvlup_delay_ns = $&lvlup"
 echo "lvldn_delay_ns = $&lvldn"
 echo "static current of both shifters: $&static nA"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

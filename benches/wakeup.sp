@@ -11,7 +11,7 @@ vrst rst_src 0 {dvdd}
 vpd pd_src 0 pwl(0 {dvdd} 1.130u {dvdd} 1.132u 0)
 vstart start_src 0 {dvdd}
 
-.tran 2n 10.7u
+.tran 8n 10.7u
 
 .control
 save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -21,5 +21,8 @@ wrdata wakeup.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(d
 
 * keep the analog start-up for the datasheet
 wrdata wakeup_analog.txt v(pd) v(xadc.xcore.vxl) v(xadc.xcore.vxh) v(xadc.xcore.vcm) v(xadc.xcore.vsh) v(xadc.xcore.res) i(vavdd)
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

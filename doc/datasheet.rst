@@ -127,7 +127,7 @@ The ENOB, DNL and INL come from a real-number SystemVerilog model of the convert
 - the residue that the sample-and-hold takes next is R plus a static held-residue step, plus what is left after 125 ns of a share of the kick that the bottom plate of Cs gives RES at R0,
 - the sampled noise of the sample-and-hold, of the amplifier's reset and of the held residue, and the comparator's input noise, are drawn from a seeded generator.
 
-The ``model_enob`` bench measures every parameter at the corner under judgement before it runs the model. It runs, side by side, ``model/decks/sha_hold.sp`` on the fixture of ``sha_loop`` (S/H gain and offset from six held samples, three of VIN and three of RES), ``comp_offset`` (threshold), ``refbuf_offset`` (VXL, VXH and VCM from the ladder and both buffers), ``amp_gain`` on the extracted amplifier (gain and offset from the settled values of six steps, tau from the residue at 100 ns, 200 ns and 250 ns of amplify, slew from the steepest slope, the held-residue step and the kick share) and ``model/decks/noise.sp``. The noise figures are estimates from ``.noise`` runs with the switches held in their sampling state (integrated from 1 kHz to 10 GHz), because ngspice has no noise in transient. The amplifier's reset noise is referred to RES by the noise gain of 3, and the held-residue noise takes the same estimate, because the amplify configuration has no DC path at X for ``.noise``. The model then converts a 2048-point coherent sine at 0.98 V amplitude in bin 1021 (62.3 kHz) and a slow ramp of 8192 conversions from 0.49 V to 2.51 V. ``measure/spectrum.py`` gives SINAD and ENOB = (SINAD - 1.76)/6.02 from the sine, and ``measure/linearity.py`` gives DNL and INL from the histogram of the ramp, with INL against the end-point line.
+The ``model_enob`` bench measures every parameter at the corner under judgement before it runs the model. It runs, one after another, ``model/decks/sha_hold.sp`` on the fixture of ``sha_loop`` (S/H gain and offset from six held samples, three of VIN and three of RES), ``comp_offset`` (threshold), ``refbuf_offset`` (VXL, VXH and VCM from the ladder and both buffers), ``amp_gain`` on the extracted amplifier (gain and offset from the settled values of six steps, tau from the residue at 100 ns, 200 ns and 250 ns of amplify, slew from the steepest slope, the held-residue step and the kick share) and ``model/decks/noise.sp``. The noise figures are estimates from ``.noise`` runs with the switches held in their sampling state (integrated from 1 kHz to 10 GHz), because ngspice has no noise in transient. The amplifier's reset noise is referred to RES by the noise gain of 3, and the held-residue noise takes the same estimate, because the amplify configuration has no DC path at X for ``.noise``. The model then converts a 2048-point coherent sine at 0.98 V amplitude in bin 1021 (62.3 kHz) and a slow ramp of 8192 conversions from 0.49 V to 2.51 V. ``measure/spectrum.py`` gives SINAD and ENOB = (SINAD - 1.76)/6.02 from the sine, and ``measure/linearity.py`` gives DNL and INL from the histogram of the ramp, with INL against the end-point line.
 
 The ``model_agreement`` bench checks the model's amplifier against the transistors. It runs one conversion of the whole macro at the corner, reads each bit's held sample, decision and amplify time, and RES 3 ns before S7 opens, gives the model each step, and prints the worst difference.
 Control logic

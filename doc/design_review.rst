@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, and row DR20 from the review of the ``pd`` bench's release.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, row DR20 from the review of the ``pd`` bench's release, and rows DR21 to DR25 from the review of the plan for accuracy over mismatch, CI cost and the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - For one clock after the release, pd_ana is low while every switch line is still clamped low, because pd_ana follows the first synchroniser stage and the clamps the second. The analog blocks are then biased with every switch open: the S/H and the G2A have no feedback and their outputs run towards a rail, and the sampling capacitor floats. The plan has no case for this window, which lasts 250 ns.
      - Kept. The window gives the bias one clock more to settle before the first sample, and it ends in the idle state, in which the S/H tracks VIN and the G2A is reset, so both recover from any rail long before the first sample. Releasing the clamps one stage earlier would hand the lines to the sequencer within a few nanoseconds of its supply returning, when a release falls just before a CLK edge.
      - ``wakeup`` and ``wakeup_fast`` at tt, ss and ff run through the window on d_cosim with the same logic, and their first conversion after 2 us and 1 us meets the ``wakeup`` and ``wakeup_1us`` rows in the ``.ci/run`` of commit 3d51a2b. ``pd`` counts the idle lines once the sequencer's reset is released and after READY (``pd_release_idle``).
+   * - DR21
+     - high
+     - The plan held the DNL within 0.5 LSB by meeting the block offset rows. A comparator offset Vc alone gives a DNL of about Vc/LSB at the 127/128 transition, so the 4 mV row is 0.51 LSB, and with the other sigmas of the plan and a gain sigma of 0.073% the mean plus 3 sigma of the worst DNL is 0.59 LSB. A bench that combined each seed's block decks would not stand for one die either, because separate decks under one seed draw the same random sequence.
+     - No bench combines one seed's block values. ``make mismatch`` fits a mean and sigma to each block's 30 seeds in the sign-off run, draws 1,000 dies independently from one fixed seed and converts a slow ramp through the model on each. DNL within 0.5 LSB at 3 sigma needs a comparator sigma of 0.8 mV or less and a gain sigma of 0.05% or less.
+     - ``make mismatch`` on the sign-off run of ``.ci/run``, with its figures in the datasheet's accuracy table, and ``tests/test_mismatch.py`` (the fit, missing codes from a comparator threshold 2 LSB off, the worst die in both orders, and a missing or garbled ``values.csv`` or a block with fewer than 30 values). The S/H offset (``sha_offset``) and the three ladder taps (``refbuf_offset``) run over 30 seeds in the rows ``sha_offset_mismatch`` and ``ladder_tap_*_mismatch``.
+   * - DR22
+     - high
+     - The buffer remedy moved the input pair nearer weak inversion at a fixed GBW. The slew is I_tail/Cc = 2 GBW/(gm/ID), so a gm/ID of 15 in place of 6 cuts it by 2.5, and after a 1.5 V step the far plate misses VX at R2 by 6.7 mV at code 230 at ss.
+     - The pair grows in area at about the present gm/ID, and I_tail/Cc stays at 15 V/us or more at ss.
+     - Still open. The buffers keep the input pairs of d614d91, so the remedy is not built yet. ``refbuf_loop`` prints the far-plate error at R2 after the worst 1.5 V step at every corner (``refbuf_settle``), and the ``conversion`` row converts the centre of code 230 at ss. The slew print and its row come with the larger pair.
+   * - DR23
+     - high
+     - G2A offset storage with the RES plate at VCM during reset dumps up to 0.5 pC into the VCM tap in every bit, a step of hundreds of millivolts on its 1 pF of decoupling, which leaves about 0.5 mV referred to the input at R2.
+     - That form of offset storage is dropped. The G2A offset is cut at its fold sources and sinks where the ss headroom allows, and no remedy switches charge onto the VCM tap.
+     - Still open. The G2A has no offset storage, and its offset remedy is not built yet. The print of VCM and both taps at R2 and F0 of each bit in the ``conversion`` deck comes with that remedy.
+   * - DR24
+     - high
+     - The macro decks were budgeted in minutes of one machine, but d614d91 took 358 CPU-minutes and failed on a ``pd`` time-out on one 8-core machine and 182 CPU-minutes on another. The ``function`` run alone took about its whole allowance on the slower machine.
+     - Budgets are ratios to d614d91 measured side by side on one machine: the whole ``.ci/run`` at most half its CPU time, and no run over 10 minutes. ``pd`` splits into a power-down deck and a release deck, and no bench raises its ``minutes``.
+     - The two clean-clone runs of ``.ci/run`` in the README's CI section, with their CPU time, the machine and the longest run.
+   * - DR25
+     - medium
+     - Locked limits files had been drafted for all four blocks to be drawn, but the specification names a row only for the buffers' stability, and a locked comparator or ladder row would turn the project's own figures into limits that nobody can mend.
+     - Locked limits files for ``refbuf_lo`` and ``refbuf_hi`` only. ``comp`` and ``ladder`` get rows of their own, unlocked, once drawn. The lock is copied before any run.
+     - ``signoff lock`` passes with the copy of ``refbuf_lo.limits.toml`` and ``refbuf_hi.limits.toml`` committed, and every ``signoff run`` checks the lock.

@@ -264,3 +264,23 @@ Continuous integration over 30 minutes
 --------------------------------------
 
 The first whole ``.ci/run`` with the model, the logic and the faults took 2012 s on 8 cores, against 30 minutes. ``amp_gain`` runs 42 times in a sign-off run (three corners, 30 mismatch seeds, the two model benches at three corners, and the G2A bias fault at three corners), and its step ceiling of 0.5 ns made each run about 80 s on the schematic. The model benches also ran their block decks one after another, so the fault stage waited on the sum of them. The step ceiling is now 2 ns: against 0.5 ns at tt the gains agree within 1e-5, the hold steps within 1 uV and the residue 100 ns into amplify within 2%, in 40 s. The block decks of each model bench now run side by side, one ngspice each. ``model_enob`` at tt took 169 s before and 77 s after, with the same 7.945 bits, and ``model_agreement`` at tt reads 1.45 mV in 121 s. The whole ``.ci/run`` of commit 3d51a2b on a clean clone then took 26 minutes 47 seconds, of which ``signoff run signoff/adc.toml`` spent 1217 s on the rows and 237 s on the faults.
+
+Continuous integration at twice the allowed CPU time
+----------------------------------------------------
+
+A clean clone of commit d614d91 took @BASE_WALL@ and @BASE_CPU@ s of CPU time (user plus system, children included) under ``.ci/run`` on the 8-core machine of the README's CI section, against an allowance of half that for every landing. Its longest run was ``pd`` at ff, @BASE_PD@ s. The time went into step ceilings and tolerances that no convergence check had chosen, and into simulated time that no figure read:
+
+- ``amp_gain`` ran 45 times (33 in its own bench, nine in the model benches and their planted fault, three in ``signoff/amp.toml``), each simulating 8.2 us, the first microsecond of it idle, under a 2 ns ceiling with Gear at reltol 1e-4, about 50 s a run.
+- ``pd`` simulated 12.55 us of the macro with the logic on the kit's cells: a release, a conversion, a power-down and 4 us of stopped and running clock, all at a charge tolerance of 1e-16 C.
+- The macro decks ran Gear under a 2 ns ceiling at reltol 1e-3; ``function`` took about 15 minutes at tt.
+- ``comp_offset`` took each of its 11 trials from 1.3 us of transient with a low decision first; several other block benches simulated the bias start-up and an idle stretch before their first edge.
+- The model benches ran their block decks side by side (the note above), on cores that the sign-off run had already filled, and ``convert``, which judges no row, ran at every corner.
+
+The fixes follow the plan's CI budget: the macro decks integrate with trapezoidal steps and KLU at reltol 5e-3 under an 8 ns ceiling; ``amp_gain`` starts each run from the operating point in reset, 5.9 us long, with trapezoidal steps at reltol 1e-4 under 8 ns; ``pd`` holds PD from the start and takes a microsecond each with CLK stopped and running, and a second deck, ``pd_release``, times the release on the logic and its supply switch alone; the comparator benches search the threshold with one decision a trial from the reset state; the S/H hold transients run under a 10 ns ceiling; the block benches start from a checked operating point; the model benches run their decks one at a time; and ``convert`` moved to ``benches/convert.toml``, outside CI. Each setting passed the convergence check of the README. The whole ``.ci/run`` then took @NEW_WALL@ and @NEW_CPU@ s of CPU time on the same machine, and its longest run was @NEW_LONGEST@.
+
+The note "Continuous integration over 30 minutes" above says that the model benches run their block decks side by side. They now run them one after another, because the sign-off run already gives each of its runs a core, and the figures of a bench do not depend on the order.
+
+Release deck stopped at the clock edges
+---------------------------------------
+
+The release deck, which runs the synthesised logic, its supply switch and the level shifters without the analog part, stopped with "timestep too small" within a nanosecond of the release or of a CLK edge with ngspice's default charge tolerance of 1e-14 C, with 1e-15 C, at reltol 1e-4, with Gear or trapezoidal steps, with 20 fF on each input pin, and with a 20 ns step ceiling even at 1e-16 C. It runs at 1e-16 C under a 5 ns ceiling, as the earlier ``pd`` deck did, with trapezoidal steps, which took 2719 time points at ff where Gear took 4601. Each time point costs about 80 ms on the 2,900 transistors of the logic, so the deck takes @REL_CPU@ s at ff, above the plan's 3 CPU-minutes for ``pd`` and ``pd_release`` together; the two decks take @PD_BOTH@ s against the 1026 s of the single ``pd`` deck of d614d91 on the same machine.

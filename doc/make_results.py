@@ -2,8 +2,9 @@
 # Results table from a sign-off run
 """Print the results tables from the spec tables and run folders of one sign-off run.
 
-Usage: python3 doc/make_results.py [RUN_FOLDER] [NAME] [--rst] (default build/signoff/adc and adc), where NAME picks
-signoff/NAME.limits.toml and signoff/NAME.toml for the rows, and --rst prints csv-tables for the datasheet.
+Usage: python3 doc/make_results.py [RUN_FOLDER] [NAME] [--rst] [--base BASE_FOLDER] (default build/signoff/adc and adc),
+where NAME picks signoff/NAME.limits.toml and signoff/NAME.toml for the rows, --rst prints csv-tables for the datasheet,
+and --base adds the run times of an earlier run of the same configuration to the cost table.
 """
 import csv
 import pathlib
@@ -65,7 +66,8 @@ MODEL_SOURCE = {
 def run_seconds(folder):
     """Wall time of one run, from its deck or command to its last file.
 
-    A deck is one ngspice thread; the model benches run their block decks side by side, one thread each.
+    A deck is one ngspice thread, and a model bench runs its block decks one after another, so on a machine with a
+    core for each run the wall time stands for the CPU time.
     """
     starts = [folder / "run.sp", folder / "command.log.cmd"]
     start = next((path for path in starts if path.exists()), None)
@@ -73,6 +75,68 @@ def run_seconds(folder):
         return None
     last = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     return last - start.stat().st_mtime
+
+
+# What each bench is for, in the cost table
+PURPOSE = {
+    "conversion": "three DC inputs and the active power, whole macro",
+    "function": "eight back-to-back conversions of a sine, whole macro",
+    "wakeup": "a conversion 2 us after the release, whole macro",
+    "wakeup_fast": "a conversion 1 us after the release, whole macro",
+    "pd": "power-down current with CLK stopped and running, logic on cells",
+    "pd_release": "READY, idle lines and switch dip after the release, logic on cells",
+    "amp_gain": "G2A gain and held-residue step",
+    "amp_offset": "G2A offset",
+    "amp_loop": "G2A loop phase margin",
+    "sha_loop": "S/H loop phase margin, hold error and gain",
+    "sha_offset": "S/H offset",
+    "refbuf_loop": "buffer phase margin and far-plate settling",
+    "refbuf_offset": "buffer offsets and ladder taps",
+    "bias_startup": "bias start-up",
+    "comp_check": "comparator decision, threshold and kickback",
+    "comp_offset": "comparator threshold",
+    "shifters": "level-shifter delays",
+    "model_enob": "model ENOB with block decks at the corner",
+    "model_agreement": "model against one transistor conversion",
+    "logic_bench": "control logic around the model, Verilator",
+    "logic_reset": "unknown outputs after reset, Icarus",
+    "flow": "control logic through the OpenROAD flow",
+}
+
+
+def run_costs(run):
+    """Runs, summed seconds and the longest run of each bench and planted fault of a sign-off run."""
+    costs = {}
+    for group, prefix in (("spec", ""), ("faults", "fault ")):
+        for bench in sorted((run / group).glob("*")):
+            if not bench.is_dir():
+                continue
+            folders = [folder for folder in bench.rglob("*") if folder.is_dir()
+                       and ((folder / "run.sp").exists() or (folder / "command.log.cmd").exists())
+                       and not ((folder.parent / "command.log.cmd").exists())]
+            seconds = [(run_seconds(folder), folder.relative_to(bench)) for folder in folders]
+            seconds = [(value, where) for value, where in seconds if value is not None]
+            if seconds:
+                costs[prefix + bench.name] = (len(seconds), sum(value for value, _ in seconds), max(seconds))
+    return costs
+
+
+def cost_rows(run, base=None):
+    """One line for each bench: purpose, runs, seconds of all runs, the longest run, and the earlier run's."""
+    costs = run_costs(run)
+    earlier = run_costs(base) if base else {}
+    lines = []
+    for name in sorted(set(costs) | set(earlier), key=lambda key: -costs.get(key, earlier.get(key))[1]):
+        purpose = PURPOSE.get(name.split()[-1], "") if not name.startswith("fault ") else "planted fault, its row"
+        cells = [name, purpose]
+        for found in (costs.get(name),) + ((earlier.get(name),) if base else ()):
+            if found:
+                count, total, (longest, where) = found
+                cells += [str(count), f"{total:.0f}", f"{longest:.0f} ({where})"]
+            else:
+                cells += ["", "", ""]
+        lines.append(cells)
+    return lines
 
 
 def table(header, rows, style):
@@ -154,7 +218,8 @@ def parameter_rows(run):
 
 
 def main():
-    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    arguments = [argument for index, argument in enumerate(sys.argv[1:], 1)
+                 if argument not in ("--rst", "--base") and sys.argv[index - 1] != "--base"]
     style = "rst" if "--rst" in sys.argv else "markdown"
     run = ROOT / (arguments[0] if arguments else "build/signoff/adc")
     name = arguments[1] if len(arguments) > 1 else "adc"
@@ -162,13 +227,13 @@ def main():
     parameters = parameter_rows(run)
     if parameters:
         table(["model parameter", "tt", "ss", "ff"], parameters, style)
-    times = []
-    for folder in sorted((run / "spec").glob("*/tt")):
-        seconds = run_seconds(folder)
-        if seconds is not None:
-            times.append([folder.parent.name, f"{seconds:.0f}"])
-    table(["bench", "wall time at tt (s)"], times, style)
-
+    base = None
+    if "--base" in sys.argv:
+        base = ROOT / sys.argv[sys.argv.index("--base") + 1]
+    header = ["bench", "purpose", "runs", "seconds", "longest run (s)"]
+    if base:
+        header += ["runs, earlier", "seconds, earlier", "longest run, earlier (s)"]
+    table(header, cost_rows(run, base), style)
 
 if __name__ == "__main__":
     main()

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 
 from measure import codes
@@ -77,20 +78,22 @@ def finish(deck, folder, process):
 
 
 def run_all(decks, workdir):
-    """Run the decks side by side, one ngspice each, and return their logs by the same keys."""
+    """Run the decks one after another, one ngspice each, and return their logs by the same keys.
+
+    The sign-off run already fills every core with its own runs, so the decks of one bench take their turns.
+    """
     # Write every deck first, so that a deck that can't be composed stops the bench before any run starts
     folders = {key: write(deck, workdir) for key, deck in decks.items()}
-    started = {key: (deck, folders[key], start(deck, folders[key])) for key, deck in decks.items()}
     logs = {}
-    failures = []
-    for key, (deck, folder, process) in started.items():
-        try:
-            logs[key] = finish(deck, folder, process)
-        except BlockError as error:
-            failures.append(str(error))
-    if failures:
-        raise BlockError("; ".join(failures))
+    for key, deck in decks.items():
+        logs[key] = finish(deck, folders[key], start(deck, folders[key]))
     return logs
+
+
+def report_cpu(bench):
+    """Print the CPU time that the bench's simulations took, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{bench}: CPU time of its simulations {usage.ru_utime + usage.ru_stime:.1f} s", flush=True)
 
 
 def lines_with(log, pattern, count, deck):

@@ -63,7 +63,7 @@ def main(argv=None):
     workdir = os.path.abspath(args.workdir)
     os.makedirs(workdir, exist_ok=True)
     try:
-        # Measure the G2A and the references at the corner, and convert once on transistors, side by side
+        # Measure the G2A and the references at the corner, and convert once on transistors, one run at a time
         logs = blocks.run_all(dict(DECKS, conversion=CONVERSION), workdir)
         parameters = blocks.reference_parameters(logs["reference"])
         parameters.update(blocks.amp_parameters(logs["amp"]))
@@ -99,6 +99,7 @@ def main(argv=None):
         if abs(difference) > abs(worst):
             worst = difference
     print(f"residue_error_mv = {worst:.4f}")
+    blocks.report_cpu("model_agreement")
     return 0
 
 

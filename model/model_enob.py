@@ -26,7 +26,7 @@ SEED = 1
 
 
 def measure_parameters(workdir):
-    """Run the block decks at the corner, side by side, and collect the model's parameters."""
+    """Run the block decks at the corner, one after another, and collect the model's parameters."""
     logs = blocks.run_all(DECKS, workdir)
     parameters = {}
     parameters.update(blocks.reference_parameters(logs["reference"]))
@@ -83,6 +83,7 @@ def main(argv=None):
     except (codes.RecordError, spectrum.RecordError) as error:
         print(f"model_enob: {error}", file=sys.stderr)
         return 1
+    blocks.report_cpu("model_enob")
     return 0
 
 

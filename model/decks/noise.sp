@@ -65,5 +65,8 @@ echo "model noise comp_output $&comp_out_rms"
 ac lin 1 1k 1k
 let comp_gain = abs(v(xcomp.pren) - v(xcomp.prep))
 echo "model noise comp_gain $&comp_gain"
+
+* report the cost of the run
+rusage time accept rejected loadtime
 .endc
 .end

@@ -182,7 +182,7 @@ The control logic is SystemVerilog in `rtl/`. `adc_ctrl` is a small always-on sl
 
 ## Model
 
-`model/adc8_model.sv` is a real-number model of the converter that runs the same RTL and computes each bit as the macro does, from block parameters that `model_enob` measures at the corner under judgement (`model/blocks.py` runs the block decks side by side with the corner's models and netlists). `model_enob` converts a 2048-point coherent sine near Nyquist and a slow ramp in Icarus and prints the ENOB, with the DNL and INL of the ramp in its log. `model_agreement` runs one transistor conversion and compares the model's residue with the transistors' at every step. Noise in the model is an estimate from `.noise` runs.
+`model/adc8_model.sv` is a real-number model of the converter that runs the same RTL and computes each bit as the macro does, from block parameters that `model_enob` measures at the corner under judgement (`model/blocks.py` runs the block decks one after another with the corner's models and netlists). `model_enob` converts a 2048-point coherent sine near Nyquist and a slow ramp in Icarus and prints the ENOB, with the DNL and INL of the ramp in its log. `model_agreement` runs one transistor conversion and compares the model's residue with the transistors' at every step. Noise in the model is an estimate from `.noise` runs.
 
 ## Measurement
 
