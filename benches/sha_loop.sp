@@ -65,11 +65,11 @@ alter vinj ac = 0
 alter iinj ac = 0
 
 * hold transient over five periods, to the last held residue at 14.375 us
-* Under a 10 ns step ceiling the hold error at tt reads 1.3 uV below its value under 5 ns, with both gains within
-* 0.01 dB, in three quarters of the time; the convergence check is in the README.
+* A 5 ns step ceiling: under 10 ns the hold error at ss read 36 uV below its value under 5 ns at reltol 1e-5, at the
+* edge of a tenth of its margin; the convergence check is in the README.
 echo "hold transient"
 alter rdc_top resistance = 1e15
-tran 0.5n 14.4u 0 10n
+tran 0.5n 14.4u 0 5n
 let err_max = 0
 
 * read the top plate as its distance from 1.5 V

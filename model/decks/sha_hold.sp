@@ -5,10 +5,10 @@
 
 .control
 * hold three periods: VIN at 0.5 V, 1.0 V and 1.5 V, RES at 2.5 V, 2.0 V and 1.5 V
-* The record ends just after the last held residue at 8.375 us. The 10 ns step ceiling comes from the hold transient
+* The record ends just after the last held residue at 8.375 us. The 5 ns step ceiling comes from the hold transient
 * of sha_loop, and the edges take their own small steps.
 alter rdc_top resistance = 1e15
-tran 0.5n 8.4u 0 10n
+tran 0.5n 8.4u 0 5n
 wrdata sha_hold.txt v(vin) v(res) v(out)
 
 * report the cost of the run
