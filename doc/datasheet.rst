@@ -151,7 +151,7 @@ The control logic is synthesisable SystemVerilog in ``rtl/``. ``adc_ctrl`` is th
 Figures
 -------
 
-Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit 3d51a2b on 2026-12-24 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 34 of 38 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
+Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit 457c41f on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 38 of 42 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
 
 The converter, ``signoff run signoff/adc.toml``:
 
@@ -159,20 +159,20 @@ The converter, ``signoff run signoff/adc.toml``:
    :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
 
    "conversion", "conversion.error_lsb", ">= -1 and <= 1 LSB", "-0.5 to 0", "-0.5 to 0", "-0.5 to 0", "met on the extracted amp"
-   "function_tt", "function.error_lsb", ">= -1 and <= 1 LSB", "-0.4267 to 0.4267", "", "", "met on the extracted amp"
+   "function_tt", "function.error_lsb", ">= -1 and <= 1 LSB", "-0.4269 to 0.4269", "", "", "met on the extracted amp"
    "wakeup", "wakeup.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp"
    "wakeup_1us", "wakeup_fast.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp (stretch)"
    "bias_startup", "bias_startup.settle_us", "<= 1 us", "0.29378", "0.30922", "0.28517", "met on the schematic"
-   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.4674 to 0.67827", "met on the extracted amp"
-   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.4143", "", "", "met on the extracted amp"
-   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9996", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
+   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45475 to 0.67429", "met on the extracted amp"
+   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.4146", "", "", "met on the extracted amp"
+   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9995", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
    "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9974 to 2.0018", "", "", "met on the extracted amp"
-   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "76.57 to 97.42", "77.82 to 99.43", "75.11 to 97.14", "met on the extracted amp"
+   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "77 to 97.86", "78.2 to 99.8", "75.61 to 97.69", "met on the extracted amp"
    "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "65.28 to 80.67", "66.98 to 82.04", "62.99 to 79.07", "met on the schematic"
    "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "63.6 to 86.27", "65.35 to 90.79", "60.47 to 82.46", "met on the schematic"
-   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.945", "7.9601", "7.944", "met on the model, with block parameters from the extracted amp"
-   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.945", "7.9601", "7.944", "met on the model, with block parameters from the extracted amp (stretch)"
-   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.4543", "1.2082", "1.7853", "met on the model against the transistors, with the extracted amp"
+   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.945", "7.9608", "7.944", "met on the model, with block parameters from the extracted amp"
+   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.945", "7.9608", "7.944", "met on the model, with block parameters from the extracted amp (stretch)"
+   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.3017", "1.045", "1.6824", "met on the model against the transistors, with the extracted amp"
    "logic_bench", "logic_bench.failures", "<= 0", "0", "", "", "met on the RTL and model in Verilator"
    "logic_reset", "logic_reset.unknown_outputs", "<= 0", "0", "", "", "met on the RTL in Icarus"
    "flow_violations", "flow.route_violations", "<= 0", "0", "", "", "met on the stock OpenROAD flow"
@@ -180,31 +180,35 @@ The converter, ``signoff run signoff/adc.toml``:
    "flow_hold_slack", "flow.hold_slack_ns", ">= 0 ns", "0.1187", "", "", "met on the stock OpenROAD flow"
    "wakeup_start", "wakeup.first_sample_us", ">= 1.75 and <= 2.15 us", "2.1232", "2.1235", "2.1231", "met on the extracted amp"
    "wakeup_fast_start", "wakeup_fast.first_sample_us", ">= 0.75 and <= 1.15 us", "1.1232", "1.1235", "1.1231", "met on the extracted amp"
-   "pd_release_ready", "pd.ready_us", ">= 1.5 and <= 1.8 us", "", "", "1.5759", "met on the extracted amp"
-   "pd_release_idle", "pd.idle_lines_wrong", ">= 0 and <= 0", "", "", "0", "met on the extracted amp"
-   "logic_switch_drop", "pd.switch_drop_mv", "<= 100 mV", "", "", "80.937", "met on the extracted amp"
-   "comp_decision", "comp_check.decision_ns", "<= 20 ns", "0.724 to 0.829", "0.757 to 0.874", "0.74 to 0.84", "met on the schematic"
-   "comp_offset", "comp_check.offset_mv", ">= -1 and <= 1 mV", "-0.009657", "-0.009658", "-0.0096335", "met on the schematic"
-   "comp_kickback", "comp_check.kickback_mv", "<= 0.5 mV", "0.135", "0.103", "0.175", "met on the schematic"
+   "pd_release_ready", "pd_release.ready_us", ">= 1.5 and <= 1.8 us", "", "", "1.5759", "met on the schematic"
+   "pd_release_idle", "pd_release.idle_lines_wrong", ">= 0 and <= 0", "", "", "0", "met on the schematic"
+   "logic_switch_drop", "pd_release.switch_drop_mv", "<= 100 mV", "", "", "81.352", "met on the schematic"
+   "comp_decision", "comp_check.decision_ns", "<= 20 ns", "0.7241 to 0.82909", "0.7573 to 0.87411", "0.7392 to 0.83975", "met on the schematic"
+   "comp_offset", "comp_check.offset_mv", ">= -1 and <= 1 mV", "-0.01161", "-0.011611", "-0.011587", "met on the schematic"
+   "comp_kickback", "comp_check.kickback_mv", "<= 0.5 mV", "0.136", "0.103", "0.174", "met on the schematic"
    "lvlup_delay", "shifters.lvlup_delay_ns", "<= 15 ns", "2.1252", "2.5488", "1.8859", "met on the schematic"
    "lvldn_delay", "shifters.lvldn_delay_ns", "<= 10 ns", "1.1172", "1.4246", "0.97846", "met on the schematic"
-   "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.3347", "0.3461", "0.33", "met on the schematic"
-   "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.893", "74.064", "73.977", "met on the schematic"
-   "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "72.763", "72.84", "73.805", "met on the schematic"
-   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "-0.1", "0.076", "-0.24", "met on the extracted amp"
+   "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.3318", "0.3388", "0.33", "met on the schematic"
+   "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.859", "74.076", "73.913", "met on the schematic"
+   "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "72.793", "72.799", "73.891", "met on the schematic"
+   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "-0.102", "0.077", "-0.246", "met on the extracted amp"
    "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.001 to 0.002", "0 to 0.003", "0.003 to 0.027", "met on the schematic"
-   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "0.0825", "0.016", "0.087", "met on the extracted amp"
+   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "0.0825", "0.016", "0.0875", "met on the extracted amp"
    "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-5.5341 to 5.7728", "", "", "unmet on the extracted amp"
-   "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-5.9001 to 7.3288", "", "", "unmet on the schematic"
+   "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-5.8801 to 7.31", "", "", "unmet on the schematic"
    "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-3.224 to 3.4693", "", "", "unmet on the schematic"
    "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-6.3584 to 6.7722", "", "", "unmet on the schematic"
+   "sha_offset_mismatch", "sha_offset.offset_mv", ">= -3.9 and <= 3.9 mV", "-0.090113 to 0.057692", "", "", "met on the schematic"
+   "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.0587 to 1.908", "", "", "met on the schematic"
+   "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.3 to 1.2865", "", "", "met on the schematic"
+   "ladder_tap_hi_mismatch", "refbuf_offset.tap_hi_error_mv", ">= -2 and <= 2 mV", "-1.5502 to 0.53928", "", "", "met on the schematic"
 
 The drawn amplifier on its own, ``signoff run signoff/amp.toml``:
 
 .. csv-table::
    :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
 
-   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9996", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
+   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9995", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
 
 The model's parameters, as ``model_enob`` measured them at each corner (levels, offsets and noise in volts, amp_tau in ns, amp_slew in V/ns, gains and kick_share as ratios; the noise figures are rms estimates from ``.noise`` runs):
 
@@ -214,14 +218,14 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
    "vxl", "1.00054", "1.00045", "1.00069"
    "vxh", "1.99943", "1.99947", "1.99936"
    "vcm", "1.49999", "1.49996", "1.50001"
-   "sha_gain", "0.999824", "0.999837", "0.99985"
-   "sha_offset", "9.89566e-06", "9.60683e-05", "-9.66007e-05"
-   "comp_offset", "-9.65697e-06", "-9.65805e-06", "-9.63346e-06"
-   "amp_gain", "1.99943", "1.99944", "1.99938"
-   "amp_offset", "0.00013052", "-1.05908e-05", "0.000154981"
-   "amp_tau", "16.5071", "20.3294", "16.29"
-   "amp_slew", "0.039737", "0.0272876", "0.054303"
-   "hold_step", "-1.93167e-05", "3.58e-05", "-0.000101667"
+   "sha_gain", "0.999825", "0.999839", "0.999853"
+   "sha_offset", "1.13751e-05", "9.65078e-05", "-9.51799e-05"
+   "comp_offset", "-1.16101e-05", "-1.16111e-05", "-1.15866e-05"
+   "amp_gain", "1.99942", "1.99944", "1.99938"
+   "amp_offset", "0.000127858", "-1.25669e-05", "0.000155148"
+   "amp_tau", "16.2494", "20.1943", "16.5146"
+   "amp_slew", "0.0393041", "0.0271133", "0.054003"
+   "hold_step", "-1.745e-05", "3.64167e-05", "-0.000104633"
    "kick_share", "0", "0", "0"
    "sha_noise", "0.000252999", "0.000222561", "0.000291423"
    "amp_reset_noise", "0.000537999", "0.000455718", "0.000645387"
@@ -229,22 +233,50 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
    "comp_noise", "0.000194452", "0.000176037", "0.000216415"
    "seed", "1", "1", "1"
 
+Accuracy over mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (``model/mismatch.py``) on the sign-off run above. Each block's 30 seeds at tt give a mean and a sigma. The seeds of ``amp_gain_mismatch`` come from ``spec/values.csv``, and those of the rows judged on 3 sigma, of which ``values.csv`` holds only the statistic, from each sample's run log (``signoff/pending``, ``mismatch_seeds``). 1,000 dies are drawn with independent normal draws from seed 20261224, and each converts a ramp of 4,137 points (16 a code) from 0.49 V to 2.51 V through the real-number model, with the typical corner's other parameters and no noise. The offset is the first code edge against 0.5 V + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and DNL and INL the worst over the codes, against the line through the first and last edges.
+
+.. csv-table::
+   :header: "block value", "row (bench figure)", "mean", "sigma"
+
+   "comparator threshold", "comp_offset_mismatch (comp_offset.offset_mv)", "+0.715 mV", "2.198 mV"
+   "VXL against its tap", "refbuf_lo_offset_mismatch (refbuf_offset.lo_offset_mv)", "+0.123 mV", "1.116 mV"
+   "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.207 mV", "2.188 mV"
+   "tap at 1.0 V", "ladder_tap_lo_mismatch (refbuf_offset.tap_lo_error_mv)", "+0.425 mV", "0.494 mV"
+   "tap at 1.5 V (VCM)", "ladder_tap_mid_mismatch (refbuf_offset.tap_mid_error_mv)", "-0.007 mV", "0.431 mV"
+   "tap at 2.0 V", "ladder_tap_hi_mismatch (refbuf_offset.tap_hi_error_mv)", "-0.506 mV", "0.348 mV"
+   "G2A offset, referred to the input", "amp_offset_mismatch (amp_offset.offset_mv)", "+0.119 mV", "1.885 mV"
+   "G2A gain", "amp_gain_mismatch (amp_gain.gain)", "1.9997", "0.0011"
+   "S/H offset", "sha_offset_mismatch (sha_offset.offset_mv)", "-0.016 mV", "0.025 mV"
+
+.. csv-table::
+   :header: "figure over 1,000 dies", "mean - 3 sigma", "mean + 3 sigma", "worst die"
+
+   "offset", "-0.905 LSB", "+1.095 LSB", "+0.970 LSB"
+   "gain error", "-2.088 LSB", "+1.903 LSB", "+1.998 LSB"
+   "DNL", "-1.317 LSB", "+0.994 LSB", "+1.191 LSB"
+   "INL", "-1.000 LSB", "+1.152 LSB", "+1.283 LSB"
+
+12 of the 1,000 dies (1.2%) miss a code. The plan's aim of a DNL within 0.5 LSB at 3 sigma is not reached: by the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, and its sigma is 2.2 mV. The four offset rows with mismatch stand in ``signoff/pending``.
+
 Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL -0.147 LSB and worst INL -0.176 LSB against the end-point line (at ss -0.148 LSB and -0.170 LSB, at ff -0.147 LSB and -0.154 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
 
 .. image:: transfer.png
    :alt: model transfer with DNL and INL at tt
 
-Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.59 dB, 7.945 bits (7.960 bits at ss, 7.944 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
+Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.59 dB, 7.945 bits (7.961 bits at ss, 7.944 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
 
 .. image:: spectrum.png
    :alt: spectrum of the ENOB record at tt
 
-Wake-up on transistors at tt (``wakeup`` bench, extracted amplifier): PD is high from the start of the deck and falls at 1.13 us, START is held high, and the first conversion (VIN = 2.30078125 V) starts when READY rises, 2 us after the release. VXH and the S/H output run up towards AVDD in the one clock in which the bias is on and every switch is still open (row DR20 of the design review), and settle long before the first sample. The AVDD current shows the inrush at the release and the switching of each half-clock. Drawn by ``doc/make_plots.py`` from ``spec/wakeup/tt/wakeup_analog.txt`` of the run above.
+Wake-up on transistors at tt (``wakeup`` bench, extracted amplifier): PD is high from the start of the deck and falls at 1.13 us, START is held high, and the first conversion (VIN = 2.30078125 V) starts when READY rises, 2 us after the release. VXH and the S/H output run up towards AVDD in the one clock in which the bias is on and every switch is still open (row DR20 of the design review), and settle long before the first sample. The AVDD current shows the inrush at the release and the switching of each half-clock. The macro decks integrate with trapezoidal steps, which ring in the supply current from one time point to the next for about 100 ns after some of the edges (the thick bars); the ringing straddles the true current, and the ``active_power`` row takes the mean over whole conversions. Drawn by ``doc/make_plots.py`` from ``spec/wakeup/tt/wakeup_analog.txt`` of the run above.
 
 .. image:: wakeup.png
    :alt: wake-up transient at tt
 
-The sequencer's supply switch is eight 10u/0.45u sg13_hv PMOS with 15.6 pF of decoupling behind it. In the run above, its rail dips at most 80.9 mV below DVDD at the clock edges of a conversion at ff (``logic_switch_drop``), and READY rises 1.58 us after the release.
+The sequencer's supply switch is eight 10u/0.45u sg13_hv PMOS with 15.6 pF of decoupling behind it. In the run above, its rail dips at most 81.4 mV below DVDD at the clock edges of a conversion at ff (``logic_switch_drop``, ``pd_release`` bench), and READY rises 1.58 us after the release.
 
 The amplifier's layout (``make plots``, from ``layout/plot_layout.py`` on the GDS that ``make layout`` draws):
 

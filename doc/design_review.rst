@@ -116,7 +116,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - The plan held the DNL within 0.5 LSB by meeting the block offset rows. A comparator offset Vc alone gives a DNL of about Vc/LSB at the 127/128 transition, so the 4 mV row is 0.51 LSB, and with the other sigmas of the plan and a gain sigma of 0.073% the mean plus 3 sigma of the worst DNL is 0.59 LSB. A bench that combined each seed's block decks would not stand for one die either, because separate decks under one seed draw the same random sequence.
      - No bench combines one seed's block values. ``make mismatch`` fits a mean and sigma to each block's 30 seeds in the sign-off run, draws 1,000 dies independently from one fixed seed and converts a slow ramp through the model on each. DNL within 0.5 LSB at 3 sigma needs a comparator sigma of 0.8 mV or less and a gain sigma of 0.05% or less.
-     - ``make mismatch`` on the sign-off run of ``.ci/run``, with its figures in the datasheet's accuracy table, and ``tests/test_mismatch.py`` (the fit, missing codes from a comparator threshold 2 LSB off, the worst die in both orders, and a missing or garbled ``values.csv`` or a block with fewer than 30 values). The S/H offset (``sha_offset``) and the three ladder taps (``refbuf_offset``) run over 30 seeds in the rows ``sha_offset_mismatch`` and ``ladder_tap_*_mismatch``.
+     - ``make mismatch`` on the sign-off run of ``.ci/run``, with its figures in the datasheet's accuracy table, and ``tests/test_mismatch.py`` (the fit, missing codes from a comparator threshold 2 LSB off, the worst die in both orders, and a missing or garbled ``values.csv``, a missing or garbled sample log, or a block with fewer than 30 values). The S/H offset (``sha_offset``) and the three ladder taps (``refbuf_offset``) run over 30 seeds in the rows ``sha_offset_mismatch`` and ``ladder_tap_*_mismatch``.
    * - DR22
      - high
      - The buffer remedy moved the input pair nearer weak inversion at a fixed GBW. The slew is I_tail/Cc = 2 GBW/(gm/ID), so a gm/ID of 15 in place of 6 cuts it by 2.5, and after a 1.5 V step the far plate misses VX at R2 by 6.7 mV at code 230 at ss.
@@ -131,7 +131,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - The macro decks were budgeted in minutes of one machine, but d614d91 took 358 CPU-minutes and failed on a ``pd`` time-out on one 8-core machine and 182 CPU-minutes on another. The ``function`` run alone took about its whole allowance on the slower machine.
      - Budgets are ratios to d614d91 measured side by side on one machine: the whole ``.ci/run`` at most half its CPU time, and no run over 10 minutes. ``pd`` splits into a power-down deck and a release deck, and no bench raises its ``minutes``.
-     - The two clean-clone runs of ``.ci/run`` in the README's CI section, with their CPU time, the machine and the longest run.
+     - The two clean-clone runs of ``.ci/run`` in the README's CI section, with their CPU time, the machine and the longest run: 10795 s for d614d91 and 4223 s (39.1%) for 457c41f on one machine, whose longest run was ``function`` at tt, 268 s.
    * - DR25
      - medium
      - Locked limits files had been drafted for all four blocks to be drawn, but the specification names a row only for the buffers' stability, and a locked comparator or ladder row would turn the project's own figures into limits that nobody can mend.

@@ -268,19 +268,29 @@ The first whole ``.ci/run`` with the model, the logic and the faults took 2012 s
 Continuous integration at twice the allowed CPU time
 ----------------------------------------------------
 
-A clean clone of commit d614d91 took @BASE_WALL@ and @BASE_CPU@ s of CPU time (user plus system, children included) under ``.ci/run`` on the 8-core machine of the README's CI section, against an allowance of half that for every landing. Its longest run was ``pd`` at ff, @BASE_PD@ s. The time went into step ceilings and tolerances that no convergence check had chosen, and into simulated time that no figure read:
+A clean clone of commit d614d91 took 27 minutes 27 seconds and 10622 s of CPU time (user plus system, children included) under ``.ci/run`` on an 8-core machine of the kind in the README's CI section, against an allowance of half that for every landing, and 27 minutes 13 seconds and 10795 s on the machine of that section. Its longest run was ``pd`` at ff, 1026 s and 1051 s. The time went into step ceilings and tolerances that no convergence check had chosen, and into simulated time that no figure read:
 
 - ``amp_gain`` ran 45 times (33 in its own bench, nine in the model benches and their planted fault, three in ``signoff/amp.toml``), each simulating 8.2 us, the first microsecond of it idle, under a 2 ns ceiling with Gear at reltol 1e-4, about 50 s a run.
 - ``pd`` simulated 12.55 us of the macro with the logic on the kit's cells: a release, a conversion, a power-down and 4 us of stopped and running clock, all at a charge tolerance of 1e-16 C.
 - The macro decks ran Gear under a 2 ns ceiling at reltol 1e-3; ``function`` took about 15 minutes at tt.
 - ``comp_offset`` took each of its 11 trials from 1.3 us of transient with a low decision first; several other block benches simulated the bias start-up and an idle stretch before their first edge.
-- The model benches ran their block decks side by side (the note above), on cores that the sign-off run had already filled, and ``convert``, which judges no row, ran at every corner.
+- The model benches ran their block decks side by side (the note above), on cores that the sign-off run had already filled.
 
-The fixes follow the plan's CI budget: the macro decks integrate with trapezoidal steps and KLU at reltol 5e-3 under an 8 ns ceiling; ``amp_gain`` starts each run from the operating point in reset, 5.9 us long, with trapezoidal steps at reltol 1e-4 under 8 ns; ``pd`` holds PD from the start and takes a microsecond each with CLK stopped and running, and a second deck, ``pd_release``, times the release on the logic and its supply switch alone; the comparator benches search the threshold with one decision a trial from the reset state; the S/H hold transients run under a 10 ns ceiling; the block benches start from a checked operating point; the model benches run their decks one at a time; and ``convert`` moved to ``benches/convert.toml``, outside CI. Each setting passed the convergence check of the README. The whole ``.ci/run`` then took @NEW_WALL@ and @NEW_CPU@ s of CPU time on the same machine, and its longest run was @NEW_LONGEST@.
+The fixes follow the plan's CI budget: the macro decks integrate with trapezoidal steps and KLU at reltol 5e-3 under an 8 ns ceiling; ``amp_gain`` starts each run from the operating point in reset, 5.9 us long, with trapezoidal steps at reltol 1e-4 under 8 ns; ``pd`` holds PD from the start and takes a microsecond each with CLK stopped and running, and a second deck, ``pd_release``, times the release on the logic and its supply switch alone; the comparator benches search the threshold with one decision a trial from the reset state; the block benches start from a checked operating point; and the model benches run their decks one at a time. Each setting passed the convergence check of the README but one, the S/H hold decks under 10 ns (the note "S/H hold error under a 10 ns step ceiling" below). The whole ``.ci/run`` of commit 85cc2e2 then took 17 minutes 16 seconds and 4557 s of CPU time on the first machine, and its longest run was ``function`` at tt, 317 s. With the S/H hold decks back at 5 ns, the ``.ci/run`` of commit 457c41f took 16 minutes 35 seconds and 4223 s of CPU time on the machine of the README, 39.1% of d614d91's there, and its longest run was ``function`` at tt, 268 s.
 
 The note "Continuous integration over 30 minutes" above says that the model benches run their block decks side by side. They now run them one after another, because the sign-off run already gives each of its runs a core, and the figures of a bench do not depend on the order.
 
 Release deck stopped at the clock edges
 ---------------------------------------
 
-The release deck, which runs the synthesised logic, its supply switch and the level shifters without the analog part, stopped with "timestep too small" within a nanosecond of the release or of a CLK edge with ngspice's default charge tolerance of 1e-14 C, with 1e-15 C, at reltol 1e-4, with Gear or trapezoidal steps, with 20 fF on each input pin, and with a 20 ns step ceiling even at 1e-16 C. It runs at 1e-16 C under a 5 ns ceiling, as the earlier ``pd`` deck did, with trapezoidal steps, which took 2719 time points at ff where Gear took 4601. Each time point costs about 80 ms on the 2,900 transistors of the logic, so the deck takes @REL_CPU@ s at ff, above the plan's 3 CPU-minutes for ``pd`` and ``pd_release`` together; the two decks take @PD_BOTH@ s against the 1026 s of the single ``pd`` deck of d614d91 on the same machine.
+The release deck, which runs the synthesised logic, its supply switch and the level shifters without the analog part, stopped with "timestep too small" within a nanosecond of the release or of a CLK edge with ngspice's default charge tolerance of 1e-14 C, with 1e-15 C, at reltol 1e-4, with Gear or trapezoidal steps, with 20 fF on each input pin, and with a 20 ns step ceiling even at 1e-16 C. It runs at 1e-16 C under a 5 ns ceiling, as the earlier ``pd`` deck did, with trapezoidal steps, which took 2719 time points at ff where Gear took 4601. Each time point costs about 80 ms on the 2,900 transistors of the logic, so the deck took 255 s at ff in the ``.ci/run`` of commit 457c41f, above the plan's 3 CPU-minutes for ``pd`` and ``pd_release`` together; the two decks took 332 s there against the 1051 s of the single ``pd`` deck of d614d91 on the same machine.
+
+Hold step at ff in the faster amp_gain deck
+-------------------------------------------
+
+With the faster ``amp_gain`` deck (trapezoidal steps at reltol 1e-4 under 8 ns, from the operating point in reset), ``amp_hold_step`` at ff reads -0.246 mV against -0.240 mV at d614d91, 6 uV apart where a tenth of the 0.06 mV margin is 6 uV. The difference is an error of the slower deck: the deck of d614d91 refined (Gear at reltol 1e-5 under 1 ns) reads -0.245 mV at ff, and the present deck refined (reltol 1e-5 under 4 ns) reads -0.245 mV too (``signoff sim signoff/adc.toml amp_gain --corner ff --samples=0`` on copies of the two commits, 2026-12-25). At ss and tt the two decks agree within 2 uV.
+
+S/H hold error under a 10 ns step ceiling
+-----------------------------------------
+
+In commit 85cc2e2 the hold transients of ``sha_loop`` and ``model/decks/sha_hold.sp`` ran Gear at reltol 1e-4 under a 10 ns ceiling. ``sha_hold_error`` at ss then read 0.3076 mV in the ``.ci/run`` of that commit, against 0.3433 mV on the refined deck (5 ns, reltol 1e-5) and 0.3461 mV at d614d91: 36 uV low, where a tenth of the 0.35 mV margin is 35 uV. The coarser ceiling read the error low; which edge of the hold transient it under-resolved was not traced. Both decks are back at 5 ns (commit 457c41f), where ``sha_hold_error`` at ss reads 0.3388 mV against 0.3437 mV refined, and the two benches cost 153 s and the model benches 231 s and 292 s in the ``.ci/run`` of 457c41f, against 149 s, 245 s and 286 s at 10 ns in that of 85cc2e2 on the first machine.

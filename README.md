@@ -23,25 +23,25 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 3d51a2b on 2026-12-24, with an empty HOME, which ran `make test` (109 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 34 of 38 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught) and `signoff run signoff/amp.toml` (SIGNOFF PASS) in 26 minutes 47 seconds on 8 cores. The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
+The figures below come from one run of `.ci/run` on a clean clone of commit 457c41f on 2026-12-25, with an empty HOME, which ran `make test` (123 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 38 of 42 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught), `signoff run signoff/amp.toml` (SIGNOFF PASS) and `make mismatch`, in 16 minutes 35 seconds on 8 cores (section "Continuous integration"). The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | conversion | conversion.error_lsb | >= -1 and <= 1 LSB | -0.5 to 0 | -0.5 to 0 | -0.5 to 0 | met on the extracted amp |
-| function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4267 to 0.4267 |  |  | met on the extracted amp |
+| function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4269 to 0.4269 |  |  | met on the extracted amp |
 | wakeup | wakeup.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp |
 | wakeup_1us | wakeup_fast.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp (stretch) |
 | bias_startup | bias_startup.settle_us | <= 1 us | 0.29378 | 0.30922 | 0.28517 | met on the schematic |
-| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.4674 to 0.67827 | met on the extracted amp |
-| active_power | conversion.active_mw | <= 1.6 mW | 1.4143 |  |  | met on the extracted amp |
-| amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
+| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.45475 to 0.67429 | met on the extracted amp |
+| active_power | conversion.active_mw | <= 1.6 mW | 1.4146 |  |  | met on the extracted amp |
+| amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9995 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
 | amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9974 to 2.0018 |  |  | met on the extracted amp |
-| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 76.57 to 97.42 | 77.82 to 99.43 | 75.11 to 97.14 | met on the extracted amp |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 77 to 97.86 | 78.2 to 99.8 | 75.61 to 97.69 | met on the extracted amp |
 | sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 65.28 to 80.67 | 66.98 to 82.04 | 62.99 to 79.07 | met on the schematic |
 | refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 63.6 to 86.27 | 65.35 to 90.79 | 60.47 to 82.46 | met on the schematic |
-| enob | model_enob.enob_bits | >= 7.3 bit | 7.945 | 7.9601 | 7.944 | met on the model, with block parameters from the extracted amp |
-| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.945 | 7.9601 | 7.944 | met on the model, with block parameters from the extracted amp (stretch) |
-| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.4543 | 1.2082 | 1.7853 | met on the model against the transistors, with the extracted amp |
+| enob | model_enob.enob_bits | >= 7.3 bit | 7.945 | 7.9608 | 7.944 | met on the model, with block parameters from the extracted amp |
+| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.945 | 7.9608 | 7.944 | met on the model, with block parameters from the extracted amp (stretch) |
+| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.3017 | 1.045 | 1.6824 | met on the model against the transistors, with the extracted amp |
 | logic_bench | logic_bench.failures | <= 0 | 0 |  |  | met on the RTL and model in Verilator |
 | logic_reset | logic_reset.unknown_outputs | <= 0 | 0 |  |  | met on the RTL in Icarus |
 | flow_violations | flow.route_violations | <= 0 | 0 |  |  | met on the stock OpenROAD flow |
@@ -49,38 +49,42 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 3d51
 | flow_hold_slack | flow.hold_slack_ns | >= 0 ns | 0.1187 |  |  | met on the stock OpenROAD flow |
 | wakeup_start | wakeup.first_sample_us | >= 1.75 and <= 2.15 us | 2.1232 | 2.1235 | 2.1231 | met on the extracted amp |
 | wakeup_fast_start | wakeup_fast.first_sample_us | >= 0.75 and <= 1.15 us | 1.1232 | 1.1235 | 1.1231 | met on the extracted amp |
-| pd_release_ready | pd.ready_us | >= 1.5 and <= 1.8 us |  |  | 1.5759 | met on the extracted amp |
-| pd_release_idle | pd.idle_lines_wrong | >= 0 and <= 0 |  |  | 0 | met on the extracted amp |
-| logic_switch_drop | pd.switch_drop_mv | <= 100 mV |  |  | 80.937 | met on the extracted amp |
-| comp_decision | comp_check.decision_ns | <= 20 ns | 0.724 to 0.829 | 0.757 to 0.874 | 0.74 to 0.84 | met on the schematic |
-| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | -0.009657 | -0.009658 | -0.0096335 | met on the schematic |
-| comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.135 | 0.103 | 0.175 | met on the schematic |
+| pd_release_ready | pd_release.ready_us | >= 1.5 and <= 1.8 us |  |  | 1.5759 | met on the schematic |
+| pd_release_idle | pd_release.idle_lines_wrong | >= 0 and <= 0 |  |  | 0 | met on the schematic |
+| logic_switch_drop | pd_release.switch_drop_mv | <= 100 mV |  |  | 81.352 | met on the schematic |
+| comp_decision | comp_check.decision_ns | <= 20 ns | 0.7241 to 0.82909 | 0.7573 to 0.87411 | 0.7392 to 0.83975 | met on the schematic |
+| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | -0.01161 | -0.011611 | -0.011587 | met on the schematic |
+| comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.136 | 0.103 | 0.174 | met on the schematic |
 | lvlup_delay | shifters.lvlup_delay_ns | <= 15 ns | 2.1252 | 2.5488 | 1.8859 | met on the schematic |
 | lvldn_delay | shifters.lvldn_delay_ns | <= 10 ns | 1.1172 | 1.4246 | 0.97846 | met on the schematic |
-| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.3347 | 0.3461 | 0.33 | met on the schematic |
-| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.893 | 74.064 | 73.977 | met on the schematic |
-| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.763 | 72.84 | 73.805 | met on the schematic |
-| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.1 | 0.076 | -0.24 | met on the extracted amp |
+| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.3318 | 0.3388 | 0.33 | met on the schematic |
+| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.859 | 74.076 | 73.913 | met on the schematic |
+| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.793 | 72.799 | 73.891 | met on the schematic |
+| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.102 | 0.077 | -0.246 | met on the extracted amp |
 | refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.001 to 0.002 | 0 to 0.003 | 0.003 to 0.027 | met on the schematic |
-| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.0825 | 0.016 | 0.087 | met on the extracted amp |
+| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.0825 | 0.016 | 0.0875 | met on the extracted amp |
 | amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -5.5341 to 5.7728 |  |  | unmet on the extracted amp |
-| comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.9001 to 7.3288 |  |  | unmet on the schematic |
+| comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.8801 to 7.31 |  |  | unmet on the schematic |
 | refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -3.224 to 3.4693 |  |  | unmet on the schematic |
 | refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -6.3584 to 6.7722 |  |  | unmet on the schematic |
+| sha_offset_mismatch | sha_offset.offset_mv | >= -3.9 and <= 3.9 mV | -0.090113 to 0.057692 |  |  | met on the schematic |
+| ladder_tap_lo_mismatch | refbuf_offset.tap_lo_error_mv | >= -2 and <= 2 mV | -1.0587 to 1.908 |  |  | met on the schematic |
+| ladder_tap_mid_mismatch | refbuf_offset.tap_mid_error_mv | >= -2 and <= 2 mV | -1.3 to 1.2865 |  |  | met on the schematic |
+| ladder_tap_hi_mismatch | refbuf_offset.tap_hi_error_mv | >= -2 and <= 2 mV | -1.5502 to 0.53928 |  |  | met on the schematic |
 
 | model parameter | tt | ss | ff |
 |---|---|---|---|
 | vxl | 1.00054 | 1.00045 | 1.00069 |
 | vxh | 1.99943 | 1.99947 | 1.99936 |
 | vcm | 1.49999 | 1.49996 | 1.50001 |
-| sha_gain | 0.999824 | 0.999837 | 0.99985 |
-| sha_offset | 9.89566e-06 | 9.60683e-05 | -9.66007e-05 |
-| comp_offset | -9.65697e-06 | -9.65805e-06 | -9.63346e-06 |
-| amp_gain | 1.99943 | 1.99944 | 1.99938 |
-| amp_offset | 0.00013052 | -1.05908e-05 | 0.000154981 |
-| amp_tau | 16.5071 | 20.3294 | 16.29 |
-| amp_slew | 0.039737 | 0.0272876 | 0.054303 |
-| hold_step | -1.93167e-05 | 3.58e-05 | -0.000101667 |
+| sha_gain | 0.999825 | 0.999839 | 0.999853 |
+| sha_offset | 1.13751e-05 | 9.65078e-05 | -9.51799e-05 |
+| comp_offset | -1.16101e-05 | -1.16111e-05 | -1.15866e-05 |
+| amp_gain | 1.99942 | 1.99944 | 1.99938 |
+| amp_offset | 0.000127858 | -1.25669e-05 | 0.000155148 |
+| amp_tau | 16.2494 | 20.1943 | 16.5146 |
+| amp_slew | 0.0393041 | 0.0271133 | 0.054003 |
+| hold_step | -1.745e-05 | 3.64167e-05 | -0.000104633 |
 | kick_share | 0 | 0 | 0 |
 | sha_noise | 0.000252999 | 0.000222561 | 0.000291423 |
 | amp_reset_noise | 0.000537999 | 0.000455718 | 0.000645387 |
@@ -88,36 +92,27 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 3d51
 | comp_noise | 0.000194452 | 0.000176037 | 0.000216415 |
 | seed | 1 | 1 | 1 |
 
-| bench | wall time at tt (s) |
-|---|---|
-| amp_gain | 57 |
-| amp_loop | 136 |
-| amp_offset | 16 |
-| bias_startup | 3 |
-| comp_check | 53 |
-| conversion | 389 |
-| flow | 92 |
-| function | 977 |
-| logic_bench | 20 |
-| logic_reset | 0 |
-| model_agreement | 204 |
-| model_enob | 165 |
-| refbuf_loop | 79 |
-| sha_loop | 148 |
-| shifters | 2 |
-| wakeup | 131 |
-| wakeup_fast | 134 |
-
 The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clean, the planted layout fault caught by LVS):
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9996 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
+| amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9995 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
 
-The wall times are seconds from a deck or command to its last file in the same run, while the other corners and samples ran beside it on the 8 cores. A deck is one single-threaded ngspice; the two model benches run their block decks side by side, one thread each. The 30 mismatch samples are not included.
+### Accuracy over mismatch
+
+`make mismatch` on the same run fitted a mean and a sigma to each block's 30 seeds at tt (comparator threshold 0.715 mV and 2.198 mV, VXL 0.123 mV and 1.116 mV, VXH 0.207 mV and 2.188 mV, G2A offset referred to the input 0.119 mV and 1.885 mV, G2A gain 1.9997 and 0.0011, S/H offset -0.016 mV and 0.025 mV, and the taps at 1.0 V, 1.5 V and 2.0 V 0.425 mV and 0.494 mV, -0.007 mV and 0.431 mV, -0.506 mV and 0.348 mV), drew 1,000 dies from them with independent normal draws from seed 20261224, and converted a ramp of 16 points a code through the real-number model on each die, untrimmed and without noise:
+
+| figure | mean - 3 sigma | mean + 3 sigma | worst die |
+|---|---|---|---|
+| offset | -0.905 LSB | +1.095 LSB | +0.970 LSB |
+| gain error | -2.088 LSB | +1.903 LSB | +1.998 LSB |
+| DNL | -1.317 LSB | +0.994 LSB | +1.191 LSB |
+| INL | -1.000 LSB | +1.152 LSB | +1.283 LSB |
+
+12 of the 1,000 dies (1.2%) miss a code. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma; the offset rows with mismatch in `signoff/pending` are still open. The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
 
 Note these limits of the figures:
-- The control logic runs in d_cosim and draws no current in every macro bench except `pd`, so `active_mw` counts the analog part and the level shifters only. The `pd` bench runs the synthesised logic on the kit's cells behind its supply switch, at ff only.
+- The control logic runs in d_cosim and draws no current in every macro bench, so `active_mw` counts the analog part and the level shifters only. `pd` runs the whole macro with the synthesised logic on the kit's cells behind its supply switch, and `pd_release` the logic, its supply switch and the level shifters alone, both at ff only.
 - The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in this run.
 - `doc/crossings.rst` is from `make crossings` on commit 8cc2c41, before the S/H and the S7 dummies were changed, and is not regenerated here. The S/H and amplifier figures at the crossings after those changes come from single-bench runs, listed in `doc/failures.rst` ("S/H gain and hold error at the hot crossings", "Amplifier hold step at low supply when hot").
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
@@ -126,7 +121,7 @@ Note these limits of the figures:
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 with its Verilator support (`ngspice vlnggen`), Verilator 5, Icarus Verilog, Yosys with its slang front end, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, KLayout, Magic and netgen, Python 3 with numpy and gdstk (gdstk is installed by `make layout` if missing, and matplotlib by `make plots`), and `signoff`, the sign-off command of the project. Only a `signoff run` that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-To convert one input at the typical corner (1.2345 V by default, or another with `VIN=`):
+To convert one input at the typical corner (1.2345 V by default, or another with `VIN=`), with the bench of `benches/convert.toml`, which judges no row and stays out of CI:
 
 ```
 make convert VIN=1.2345
@@ -138,9 +133,101 @@ To run the tests:
 make test
 ```
 
-`make test` builds the control logic into two d_cosim libraries with Verilator (`build/cosim/wake7` and `build/cosim/wake3`), draws the amplifier into `build/layout/amp.gds`, runs the project's own rule scripts on it (`make rules`), installs pytest if it is missing, and runs `tests/`. `make coupling` extracts the drawn amplifier with `signoff extract` and bounds the coupling of its summing node. `make signoff` runs `signoff run signoff/adc.toml`, which simulates every bench at the tt, ss and ff corners of `signoff/adc.limits.toml` and judges each row. `signoff run signoff/amp.toml` judges the drawn amplifier (DRC, LVS, extraction and its gain row). `.ci/run` runs `make test`, `make coupling` and `signoff run` on every configuration in `signoff/` on a clean clone, and prints `signoff/pending`.
+`make test` builds the control logic into two d_cosim libraries with Verilator (`build/cosim/wake7` and `build/cosim/wake3`), draws the amplifier into `build/layout/amp.gds`, runs the project's own rule scripts on it (`make rules`), installs pytest if it is missing, and runs `tests/`. `make coupling` extracts the drawn amplifier with `signoff extract` and bounds the coupling of its summing node. `make signoff` runs `signoff run signoff/adc.toml`, which simulates every bench at the tt, ss and ff corners of `signoff/adc.limits.toml` and judges each row. `signoff run signoff/amp.toml` judges the drawn amplifier (DRC, LVS, extraction and its gain row). `make mismatch RUN=FOLDER` draws 1,000 dies from the mismatch seeds of the sign-off run in FOLDER and converts a slow ramp through the model on each (`model/mismatch.py`). `.ci/run` runs `make test`, `make coupling`, `signoff run` on every configuration in `signoff/` and `make mismatch` on a clean clone, and prints `signoff/pending` (section "Continuous integration").
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`), outside CI, and writes `doc/crossings.rst`. `make plots RUN=FOLDER` redraws `doc/amp_layout.png`, and the datasheet's transfer, spectrum and wake-up plots from the sign-off run in FOLDER (`build/signoff/adc` by default).
+
+## Continuous integration
+
+`.ci/run` installs what is missing, runs `make test`, `make coupling`, `signoff run` on every configuration in `signoff/` with one run per core, `make mismatch` on the sign-off run of `signoff/adc.toml`, and prints `signoff/pending`. It needs no HOME of its own. Its cost was measured on one machine, an 8-core AMD EPYC virtual machine (8 cores, one thread each, 23 GiB), with GNU time (`/usr/bin/time -v`) around `.ci/run` on a clean clone with an empty HOME, the machine otherwise idle:
+
+| commit | wall time | CPU time, user plus system | longest run | result |
+|---|---|---|---|---|
+| d614d91 | 27 min 13 s | 10795 s | `pd` at ff, 1051 s | exit 1: both `signoff run` failed their lock check, because that commit has no copy of the two buffer limits files; every spec row was met except the four offset rows with mismatch in `signoff/pending` |
+| 457c41f | 16 min 35 s | 4223 s (39.1% of d614d91's) | `function` at tt, 268 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending`, `signoff run signoff/amp.toml` SIGNOFF PASS, 123 tests passed |
+
+Both runs were made on 2026-12-25, one after the other, on the same machine. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
+
+The table below gives each bench of `signoff/adc.toml` in those two runs: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
+
+| bench | purpose | runs | seconds | longest run (s) | runs, earlier | seconds, earlier | longest run, earlier (s) |
+|---|---|---|---|---|---|---|---|
+| amp_gain | G2A gain and held-residue step | 33 | 807 | 32 (tt_sample_28) | 33 | 1740 | 61 (tt_sample_22) |
+| conversion | three DC inputs and the active power, whole macro | 3 | 320 | 111 (ff) | 3 | 964 | 333 (tt) |
+| model_agreement | model against one transistor conversion | 3 | 292 | 107 (ff) | 3 | 714 | 247 (tt) |
+| function | eight back-to-back conversions of a sine, whole macro | 1 | 268 | 268 (tt) | 1 | 952 | 952 (tt) |
+| pd_release | READY, idle lines and switch dip after the release, logic on cells | 1 | 255 | 255 (ff) |  |  |  |
+| model_enob | model ENOB with block decks at the corner | 3 | 231 | 80 (ss) | 3 | 481 | 173 (ff) |
+| fault bias_amp_mirror_width | planted fault, its row | 3 | 231 | 82 (run/spec/model_enob/ff) | 3 | 293 | 106 (run/spec/model_enob/tt) |
+| comp_offset | comparator threshold | 30 | 194 | 9 (tt_sample_12) | 30 | 752 | 33 (tt_sample_27) |
+| sha_loop | S/H loop phase margin, hold error and gain | 3 | 153 | 52 (ss) | 3 | 450 | 158 (ss) |
+| fault sha_s1_dummy_phase | planted fault, its row | 3 | 153 | 54 (run/spec/sha_loop/ss) | 3 | 413 | 142 (run/spec/sha_loop/ss) |
+| amp_offset | G2A offset | 33 | 140 | 6 (tt_sample_11) | 33 | 644 | 27 (tt_sample_2) |
+| wakeup | a conversion 2 us after the release, whole macro | 3 | 129 | 47 (ff) | 3 | 389 | 135 (ss) |
+| wakeup_fast | a conversion 1 us after the release, whole macro | 3 | 120 | 45 (ff) | 3 | 385 | 161 (tt) |
+| refbuf_loop | buffer phase margin and far-plate settling | 3 | 114 | 40 (ss) | 3 | 230 | 90 (ss) |
+| flow | control logic through the OpenROAD flow | 1 | 96 | 96 (tt) | 1 | 110 | 110 (tt) |
+| sha_offset | S/H offset | 30 | 80 | 4 (tt_sample_20) |  |  |  |
+| pd | power-down current with CLK stopped and running, logic on cells | 1 | 77 | 77 (ff) | 1 | 1051 | 1051 (ff) |
+| amp_loop | G2A loop phase margin | 3 | 56 | 33 (ss) | 3 | 433 | 146 (ss) |
+| refbuf_offset | buffer offsets and ladder taps | 30 | 24 | 1 (tt_sample_18) | 30 | 16 | 1 (tt_sample_13) |
+| comp_check | comparator decision, threshold and kickback | 3 | 22 | 8 (ff) | 3 | 210 | 72 (tt) |
+| logic_bench | control logic around the model, Verilator | 1 | 20 | 20 (tt) | 1 | 27 | 27 (tt) |
+| fault logic_inversion_shift | planted fault, its row | 1 | 19 | 19 (run/spec/logic_bench/tt) | 1 | 29 | 29 (run/spec/logic_bench/tt) |
+| shifters | level-shifter delays | 3 | 6 | 3 (ff) | 3 | 6 | 2 (tt) |
+| bias_startup | bias start-up | 3 | 6 | 2 (tt) | 3 | 6 | 2 (ff) |
+| logic_reset | unknown outputs after reset, Icarus | 1 | 0 | 0 (tt) | 1 | 0 | 0 (tt) |
+
+The rest of the CPU time goes to `make test` (building the co-simulation libraries, the logic netlist and the amplifier layout, and the tests), `make coupling`, `signoff run signoff/amp.toml` and `make mismatch`.
+
+Against the plan's CI budget, whose CPU-minutes were set on a machine where d614d91 took 182 CPU-minutes (180 on this one), the run of 457c41f stays within every share but two. The figures are the bench seconds of the table above in minutes, and the last row is what is left of the 4223 s after the other rows:
+
+| bench | budget, CPU-minutes | 457c41f, minutes |
+|---|---|---|
+| amp_gain, 3 corners and 30 samples on the extracted amp | 12 | 13.5, over |
+| pd and pd_release, ff only | 3 | 5.5, over (`pd_release` 4.3; `doc/failures.rst`, "Release deck stopped at the clock edges") |
+| conversion | 12 | 5.3 |
+| function, tt only | 9 | 4.5 |
+| comp_offset and amp_offset, 30 seeds each | 10 | 5.6 |
+| wakeup and wakeup_fast | 8 | 4.2 |
+| sha_loop and amp_loop | 6 | 3.5 |
+| comp_check, refbuf_loop, refbuf_offset | 5 | 2.7 |
+| model benches, planted faults, make test, layout, flow and the rest | 26 | 25.8 |
+| whole `.ci/run` | 91 (half of 182) | 70.4 |
+
+### Convergence of each deck
+
+Each deck's step ceiling and tolerances were kept where its figures move by less than a tenth of their margin when the step ceiling is halved and reltol is cut to a tenth. `doc/refine_decks.py COPY` makes the refined decks in a copy of the project, and each figure below comes from `signoff sim signoff/adc.toml BENCH --corner CORNER` in the project and in the refined copy. The runs were made on the decks of 85cc2e2, except `sha_loop`, whose figures at the setting come from the `.ci/run` of 457c41f and whose refined figures come from the refined decks of 457c41f, and `model_enob`, whose figure at the setting comes from the `.ci/run` of 457c41f and whose refined figure from the refined decks of 85cc2e2 (`model/decks/sha_hold.sp` at 5 ns and reltol 1e-5, and so no coarser than 457c41f's); those of `amp_offset`, `amp_loop`, `refbuf_loop`, `refbuf_offset`, `sha_offset`, `bias_startup`, `shifters` and the refined `pd` were made on the working tree before that commit, whose decks differ from it only in comments and in the lower bound of the operating-point check of the amplifier benches. KLU is used only by the macro decks, never by `model/decks/noise.sp` or any other deck that runs `.noise`.
+
+| deck | setting | figure, corner | at the setting | refined | a tenth of the margin |
+|---|---|---|---|---|---|
+| conversion | trapezoidal, KLU, reltol 5e-3, 8 ns | active_mw, tt | 1.4146 mW | 1.4143 mW | 0.019 mW |
+| | | error_lsb, tt | -0.5 to 0 | -0.5 to 0 | 0.05 LSB |
+| function | as conversion | error_lsb, tt | -0.4269 to 0.4269 | -0.4267 to 0.4267 | 0.057 LSB |
+| wakeup | as conversion | first_sample_us, tt | 2.1232 us | 2.1232 us | 0.0027 us |
+| wakeup_fast | as conversion | first_sample_us, tt | 1.1232 us | 1.1232 us | 0.0027 us |
+| model/decks/agreement.sp | as conversion at reltol 2e-3 | model_agreement.residue_error_mv, tt | 1.3017 mV | 1.325 mV | 0.27 mV |
+| model/decks/sha_hold.sp and the block decks | as below | model_enob.enob_bits, tt | 7.945 | 7.945 | 0.0245 |
+| amp_gain | trapezoidal, reltol 1e-4, 8 ns | hold_step_mv, tt | -0.102 mV | -0.102 mV | 0.020 mV |
+| | | hold_step_mv, ff | -0.246 mV | -0.245 mV | 0.006 mV |
+| | | gain, tt | 1.9992 to 1.9995 | 1.9992 to 1.9996 | 0.00022 |
+| amp_offset | Gear, reltol 1e-4, 2 ns | offset_mv, tt | 0.0825 mV | 0.0805 mV | 0.062 mV |
+| amp_loop | Gear, reltol 1e-4, 0.5 ns (overshoot step) | phase_margin_deg, tt | 77 to 97.86 | 77 to 97.86 | 1.7 deg |
+| comp_check | Gear, reltol 1e-4, 0.5 ns | decision_ns, tt | 0.7241 to 0.82909 ns | 0.7297 to 0.83439 ns | 1.9 ns |
+| | | kickback_mv, tt | 0.136 mV | 0.135 mV | 0.036 mV |
+| comp_offset | Gear, reltol 1e-4, 0.5 ns | offset_mv, tt | -0.01161 mV | -0.01161 mV | 0.099 mV |
+| sha_loop | Gear, reltol 1e-4, 5 ns (hold transient) | hold_error_mv, tt | 0.3318 mV | 0.3338 mV | 0.037 mV |
+| | | hold_error_mv, ss | 0.3388 mV | 0.3437 mV | 0.035 mV |
+| | | dc_gain_low_db, dc_gain_high_db, tt | 74.859, 72.793 dB | 74.861, 72.77 dB | 0.28 dB |
+| | 10 ns, not kept | hold_error_mv, ss | 0.3076 mV | 0.3433 mV | 0.035 mV |
+| sha_offset | Gear, reltol 1e-4, 10 ns | offset_mv, tt | -0.012719 mV | -0.012829 mV | 0.39 mV |
+| refbuf_loop | Gear, reltol 1e-4, 0.5 ns | farplate_error_mv, tt | 0.001 to 0.002 mV | 0.001 to 0.002 mV | 0.03 mV |
+| refbuf_offset | Gear, reltol 1e-4, operating point only | lo_offset_mv, hi_offset_mv, tt | 0.0024, -0.0008 mV | 0.0024, -0.0008 mV | |
+| bias_startup | Gear, reltol 1e-4, 2 ns | settle_us, tt | 0.29378 us | 0.29488 us | 0.071 us |
+| shifters | Gear, reltol 1e-4, 0.05 ns | lvlup_delay_ns, lvldn_delay_ns, tt | 2.1252, 1.1172 ns | 2.1265, 1.1179 ns | 1.3, 0.89 ns |
+| pd | Gear, reltol 1e-4, 50 ns | supply_ua, ff | 0.45475 to 0.67429 uA | 0.45476 to 0.66606 uA | 0.033 uA |
+| pd_release | trapezoidal, reltol 1e-3, chgtol 1e-16, 5 ns | switch_drop_mv, ff | 81.352 mV | 80.495 mV | 1.9 mV |
+| | | ready_us, ff | 1.5759 us | 1.5759 us | 0.0076 us |
 
 ## Pins and timing
 
@@ -190,10 +277,10 @@ Every conversion is scored as code + 0.5 - x, with x = (VIN - REFL)/LSB taken at
 
 Phase margins come from the loop itself. Each loop bench breaks the loop between the two loop ports with a series voltage source and, in a second AC run, a shunt current (Middlebrook's double injection), and `measure/loopgain.py` combines the two return ratios into the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) and prints the lowest margin over every unity crossing. `amp_loop` also prints the overshoot of an 8 mV step in the amplify configuration.
 
-Block benches drive every switch line as the macro does, from a DVDD-level edge through 3 kOhm and `lvlup`, and lines that the macro moves on one clock edge share that edge. Offsets with mismatch use short benches of their own (`comp_offset`, `refbuf_offset`, `amp_offset`) over 30 fixed seeds, judged on the mean plus and minus 3 sigma.
+Block benches drive every switch line as the macro does, from a DVDD-level edge through 3 kOhm and `lvlup`, and lines that the macro moves on one clock edge share that edge. Offsets with mismatch use short benches of their own (`comp_offset`, `refbuf_offset`, `amp_offset`, `sha_offset`) over 30 fixed seeds, judged on the mean plus and minus 3 sigma; `refbuf_offset` also prints each ladder tap against its ideal 1.0 V, 1.5 V and 2.0 V. Each of these benches starts from an operating point that it checks, and the comparator benches find the threshold by bisection over 12 mV either side, more than 5 sigma, one decision from the reset state a trial.
 
 The sign-off options add `rshunt=1e12`, a 1 TOhm conductance from every node to ground, because the floating plates of the powered-down macro leave ngspice without an operating point. It adds a few nanoamperes at most to any supply current.
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet, with plots drawn by `doc/make_plots.py` from a sign-off run. `doc/design_review.rst` holds the review of the plan, each finding with the test or row that covers it. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes. `doc/crossings.rst` holds the results at the crossings of the ranges, written by `make crossings`.
+`doc/datasheet.rst` is the datasheet, with plots drawn by `doc/make_plots.py` from a sign-off run. `doc/design_review.rst` holds the review of the plan, each finding with the test or row that covers it. `doc/failures.rst` keeps the design failures met on the way, with their causes and fixes. `doc/crossings.rst` holds the results at the crossings of the ranges, written by `make crossings`. `doc/make_results.py` writes the results and cost tables from a sign-off run, and `doc/refine_decks.py` makes the refined decks of the convergence check in a copy of the project.
