@@ -294,3 +294,8 @@ S/H hold error under a 10 ns step ceiling
 -----------------------------------------
 
 In commit 85cc2e2 the hold transients of ``sha_loop`` and ``model/decks/sha_hold.sp`` ran Gear at reltol 1e-4 under a 10 ns ceiling. ``sha_hold_error`` at ss then read 0.3076 mV in the ``.ci/run`` of that commit, against 0.3433 mV on the refined deck (5 ns, reltol 1e-5) and 0.3461 mV at d614d91: 36 uV low, where a tenth of the 0.35 mV margin is 35 uV. The coarser ceiling read the error low; which edge of the hold transient it under-resolved was not traced. Both decks are back at 5 ns (commit 457c41f), where ``sha_hold_error`` at ss reads 0.3388 mV against 0.3437 mV refined, and the two benches cost 153 s and the model benches 231 s and 292 s in the ``.ci/run`` of 457c41f, against 149 s, 245 s and 286 s at 10 ns in that of 85cc2e2 on the first machine.
+
+Release deck stopped when its netlist was regrouped
+---------------------------------------------------
+
+``benches/logic_switch_fixture.sp`` repeats the part of ``top/adc8_cells.sp`` that holds the logic, its supply switch and the wire loads on its lines. Moved into one subcircuit that both files instance, with the same elements and values, ``pd`` at ff read the same 0.45475 uA and 0.67429 uA, but ``pd_release`` at ff stopped with "timestep too small" at node ``clk`` at 1.751 us (``signoff sim signoff/adc.toml pd_release --corner ff`` on the working tree after commit 9f024e8). Only the order of the elements changed, so the deck is at the edge of convergence at the CLK edges even at a charge tolerance of 1e-16 C (the note "Release deck stopped at the clock edges"). The fixture keeps its own copy of that netlist, in the order that converges, until the release deck converges with margin; that is still open.

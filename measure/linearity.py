@@ -18,7 +18,12 @@ LEAST_PER_CODE = 8
 
 def dnl_inl(codes):
     """Return DNL and INL in LSB for codes 1 to 254."""
-    counts = np.bincount(np.asarray(codes, dtype=int), minlength=CODES).astype(float)
+    return dnl_inl_of_counts(np.bincount(np.asarray(codes, dtype=int), minlength=CODES))
+
+
+def dnl_inl_of_counts(counts):
+    """Return DNL and INL in LSB for codes 1 to 254 from the number of times the ramp gave each code."""
+    counts = np.asarray(counts, dtype=float)
     if counts[0] == 0 or counts[-1] == 0:
         raise RecordError("the ramp does not reach past both ends of the range")
     inner = counts[1:-1]

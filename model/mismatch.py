@@ -19,6 +19,9 @@ import sys
 
 import numpy as np
 
+from measure.linearity import dnl_inl_of_counts
+from measure.spectrum import RecordError
+
 from .blocks import ROOT, BlockError
 
 LEAST_SAMPLES = 30
@@ -244,20 +247,16 @@ def linearity(histogram, count):
     """Return offset and gain error in LSB, worst DNL and INL in LSB, and the missing codes of one die.
 
     The code edges come from the running sum of the histogram along the ramp. The offset is the first edge against
-    REFL + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and INL is taken from
-    the line through the first and last edges.
+    REFL + 1 LSB and the gain error the span from the first to the last edge against 254 LSB; DNL and INL are those
+    of measure.linearity, against the line through the first and last edges.
     """
-    step = (RAMP_HIGH_V - RAMP_LOW_V) / count
-    if histogram[0] == 0 or histogram[-1] == 0:
-        raise MismatchError("the ramp does not reach past both ends of the range")
-    edges = RAMP_LOW_V + step * np.cumsum(histogram)[:-1]
+    try:
+        dnl, inl = dnl_inl_of_counts(histogram)
+    except RecordError as error:
+        raise MismatchError(str(error)) from error
+    edges = RAMP_LOW_V + (RAMP_HIGH_V - RAMP_LOW_V) / count * np.cumsum(histogram)[:-1]
     offset = (edges[0] - (LOW_V + LSB_V)) / LSB_V
-    span = (edges[-1] - edges[0]) / LSB_V
-    gain = span - (CODES - 2)
-    width = (edges[-1] - edges[0]) / (CODES - 2)
-    dnl = np.diff(edges) / width - 1.0
-    line = np.linspace(edges[0], edges[-1], len(edges))
-    inl = (edges - line) / width
+    gain = (edges[-1] - edges[0]) / LSB_V - (CODES - 2)
     missing = [code for code in range(1, CODES - 1) if histogram[code] == 0]
     return {"offset": offset, "gain": gain, "dnl": worst(dnl), "inl": worst(inl), "missing": missing}
 
