@@ -236,7 +236,7 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
 Accuracy over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (``model/mismatch.py``) on the sign-off run above. Each block's 30 seeds at tt give a mean and a sigma. The seeds of ``amp_gain_mismatch`` come from ``spec/values.csv``, and those of the rows judged on 3 sigma, of which ``values.csv`` holds only the statistic, from each sample's run log (``signoff/pending``, ``mismatch_seeds``). 1,000 dies are drawn with independent normal draws from seed 20261224, and each converts a ramp of 4,137 points (16 a code) from 0.49 V to 2.51 V through the real-number model, with the typical corner's other parameters and no noise. The offset is the first code edge against 0.5 V + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and DNL and INL the worst over the codes, against the line through the first and last edges.
+The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (``model/mismatch.py``) in the ``.ci/run`` of commit 22ca117 on a clean clone, whose sign-off run printed the same ``spec/values.csv`` as the run above. From that commit on, each die's DNL and INL come from ``measure.linearity`` on the integer counts of its codes, and of two codes with the same DNL the lower is the die's worst (in the run of 457c41f, where rounding picked one, DNL read -1.317 LSB to +0.994 LSB and INL -1.000 LSB to +1.152 LSB at 3 sigma). Each block's 30 seeds at tt give a mean and a sigma. The seeds of ``amp_gain_mismatch`` come from ``spec/values.csv``, and those of the rows judged on 3 sigma, of which ``values.csv`` holds only the statistic, from each sample's run log (``signoff/pending``, ``mismatch_seeds``). 1,000 dies are drawn with independent normal draws from seed 20261224, and each converts a ramp of 4,137 points (16 a code) from 0.49 V to 2.51 V through the real-number model, with the typical corner's other parameters and no noise. The offset is the first code edge against 0.5 V + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and DNL and INL the worst over the codes, against the line through the first and last edges.
 
 .. csv-table::
    :header: "block value", "row (bench figure)", "mean", "sigma"
@@ -256,8 +256,8 @@ The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (`
 
    "offset", "-0.905 LSB", "+1.095 LSB", "+0.970 LSB"
    "gain error", "-2.088 LSB", "+1.903 LSB", "+1.998 LSB"
-   "DNL", "-1.317 LSB", "+0.994 LSB", "+1.191 LSB"
-   "INL", "-1.000 LSB", "+1.152 LSB", "+1.283 LSB"
+   "DNL", "-1.316 LSB", "+0.986 LSB", "+1.191 LSB"
+   "INL", "-0.994 LSB", "+1.153 LSB", "+1.283 LSB"
 
 12 of the 1,000 dies (1.2%) miss a code. The plan's aim of a DNL within 0.5 LSB at 3 sigma is not reached: by the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, and its sigma is 2.2 mV. The four offset rows with mismatch stand in ``signoff/pending``.
 

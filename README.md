@@ -106,10 +106,10 @@ The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clea
 |---|---|---|---|
 | offset | -0.905 LSB | +1.095 LSB | +0.970 LSB |
 | gain error | -2.088 LSB | +1.903 LSB | +1.998 LSB |
-| DNL | -1.317 LSB | +0.994 LSB | +1.191 LSB |
-| INL | -1.000 LSB | +1.152 LSB | +1.283 LSB |
+| DNL | -1.316 LSB | +0.986 LSB | +1.191 LSB |
+| INL | -0.994 LSB | +1.153 LSB | +1.283 LSB |
 
-12 of the 1,000 dies (1.2%) miss a code. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma; the offset rows with mismatch in `signoff/pending` are still open. The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
+The table comes from `make mismatch` in the `.ci/run` of commit 22ca117 on a clean clone, whose sign-off run printed the same `values.csv` as that of 457c41f; from 22ca117 on, each die's DNL and INL come from `measure.linearity` on the integer counts of its codes, so that of two codes with the same DNL the lower is the die's worst, where in the run of 457c41f rounding picked one (DNL -1.317 LSB to +0.994 LSB and INL -1.000 LSB to +1.152 LSB at 3 sigma there). 12 of the 1,000 dies (1.2%) miss a code. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma; the offset rows with mismatch in `signoff/pending` are still open. The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
 
 Note these limits of the figures:
 - The control logic runs in d_cosim and draws no current in every macro bench, so `active_mw` counts the analog part and the level shifters only. `pd` runs the whole macro with the synthesised logic on the kit's cells behind its supply switch, and `pd_release` the logic, its supply switch and the level shifters alone, both at ff only.
@@ -145,8 +145,9 @@ make test
 |---|---|---|---|---|
 | d614d91 | 27 min 13 s | 10795 s | `pd` at ff, 1051 s | exit 1: both `signoff run` failed their lock check, because that commit has no copy of the two buffer limits files; every spec row was met except the four offset rows with mismatch in `signoff/pending` |
 | 457c41f | 16 min 35 s | 4223 s (39.1% of d614d91's) | `function` at tt, 268 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending`, `signoff run signoff/amp.toml` SIGNOFF PASS, 123 tests passed |
+| 22ca117 | 14 min 51 s | 3912 s (36.2% of d614d91's) | `function` at tt, 268 s | exit 0, as 457c41f, with the same `values.csv`; it changes only `make mismatch`'s DNL and INL code, the reasons of four own rows and the docs |
 
-Both runs were made on 2026-12-25, one after the other, on the same machine. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
+The runs of d614d91 and 457c41f were made on 2026-12-25, one after the other, on the same machine, and that of 22ca117 on it later the same day. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
 
 The table below gives each bench of `signoff/adc.toml` in those two runs: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
 
