@@ -13,7 +13,7 @@ vstart start_src 0 pwl(0 0 2.9u 0 2.902u {dvdd})
 .tran 8n 26.8u
 
 .control
-save v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) v(avdd) v(dvdd) v(refh_src) v(refl_src)
+save v(xadc.xcore.p_trk) v(xadc.xcore.p_rst) v(xadc.xcore.vcm) v(xadc.xcore.tapl) v(xadc.xcore.taph) v(xadc.xcore.vxl) v(xadc.xcore.vxh) v(xadc.xcore.xamp.far) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vavdd) i(vdvdd) i(vrefh) i(vrefl) v(avdd) v(dvdd) v(refh_src) v(refl_src)
 run
 
 * power over the middle conversion, from every supply and reference pin
@@ -29,6 +29,9 @@ let active = -1000*(v_avdd*i_avdd + v_dvdd*i_dvdd + v_refh*i_refh + v_refl*i_ref
 echo "active_mw = $&active"
 
 wrdata conversion.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_smpin) v(vin_src) v(pd) v(done) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+
+* record the reference levels for their check at F0 and R2 of each bit
+wrdata conversion_taps.txt v(xadc.xcore.p_trk) v(xadc.xcore.p_rst) v(xadc.xcore.vcm) v(xadc.xcore.tapl) v(xadc.xcore.taph) v(xadc.xcore.vxl) v(xadc.xcore.vxh) v(xadc.xcore.xamp.far)
 
 * report the cost of the run
 rusage time accept rejected loadtime

@@ -1,14 +1,14 @@
 # Score a whole-macro run
 """Print error_lsb for each conversion of a run, and the wake-up time where asked.
 
-Usage: python3 -m measure.conversion RECORD --expect N [--wake-us T] [--print-code]
+Usage: python3 -m measure.conversion RECORD --expect N [--wake-us T] [--print-code] [--taps LEVELS]
 RECORD is the wrdata file of the deck; SIGNOFF_VDD and SIGNOFF_DVDD give the levels.
 """
 import argparse
 import os
 import sys
 
-from . import codes
+from . import codes, taps
 
 NAMES = ["p_trk", "p_smpin", "vin", "pd", "done"] + [f"dout{bit}" for bit in range(7, -1, -1)]
 CLOCK_S = 250e-9
@@ -34,6 +34,7 @@ def main(argv=None):
     parser.add_argument("--expect", type=int, required=True, help="conversions the run must hold")
     parser.add_argument("--wake-us", type=float, help="check the first sample against this wake-up time")
     parser.add_argument("--print-code", action="store_true", help="print each code and input as figures too")
+    parser.add_argument("--taps", help="wrdata file of the reference levels; print them at F0 and R2 of each bit")
     args = parser.parse_args(argv)
     try:
         avdd = float(os.environ["SIGNOFF_VDD"])
@@ -60,6 +61,8 @@ def main(argv=None):
         print(f"worst error {codes.worst(errors):+.4f} LSB over {len(errors)} conversions")
         if args.wake_us is not None:
             wake_check(record, dvdd, found[0][0], args.wake_us)
+        if args.taps:
+            taps.report(codes.read_wrdata(args.taps, taps.NAMES), avdd, args.expect)
     except codes.RecordError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -155,3 +155,42 @@ def test_truncated_line_fails(tmp_path):
     lines[40] = " ".join(lines[40].split()[:-2])
     done = run_measure(tmp_path, "\n".join(lines), 1)
     assert done.returncode != 0
+
+
+def write_levels(path, bits, kick_mv=0.0, kick_bit=None):
+    """A record of p_trk, p_rst and the five levels over bits of 1 us after a power-down, with one kick on VCM."""
+    avdd = 3.3
+    rows = []
+    steps = bits * 40 + 20
+    for step in range(steps):
+        t = step * 25e-9
+        phase = t - 250e-9
+        bit = int(phase // 1e-6) if phase >= 0 else -1
+        within = phase - bit * 1e-6
+        track = 100e-9 <= t and (phase < 0 or within < 125e-9)
+        reset = phase < 0 or bit >= bits or 250e-9 <= within < 500e-9
+        vcm = 1.5 + (kick_mv * 1e-3 if bit == kick_bit and 100e-9 <= within < 200e-9 else 0.0)
+        values = [avdd if track and (bit < bits) else 0.0, avdd if reset else 0.0, vcm, 1.0002, 1.9999, 1.0, 2.0, 2.0003]
+        rows.append(" ".join(f"{t:.6e} {value:.9f}" for value in values))
+    with open(path, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
+
+
+def test_levels_read_at_each_edge(tmp_path, capsys):
+    from measure import taps
+    path = tmp_path / "levels.txt"
+    write_levels(path, 16, kick_mv=7.0, kick_bit=9)
+    spreads = taps.report(codes.read_wrdata(path, taps.NAMES), 3.3, 2)
+    printed = capsys.readouterr().out
+    print(printed)
+    assert spreads["vcm"] == pytest.approx(7.0, abs=1e-6)
+    assert spreads["tapl"] == pytest.approx(0.0, abs=1e-6)
+    assert "far plate at R2 within +0.300 mV to +0.300 mV" in printed
+
+
+def test_levels_with_missing_edges_fail(tmp_path):
+    from measure import taps
+    path = tmp_path / "levels.txt"
+    write_levels(path, 12)
+    with pytest.raises(codes.RecordError):
+        taps.report(codes.read_wrdata(path, taps.NAMES), 3.3, 2)
