@@ -204,6 +204,7 @@ Each deck's step ceiling and tolerances were kept where its figures move by less
 |---|---|---|---|---|---|
 | conversion | trapezoidal, KLU, reltol 5e-3, 8 ns | active_mw, tt | 1.4146 mW | 1.4143 mW | 0.019 mW |
 | | | error_lsb, tt | -0.5 to 0 | -0.5 to 0 | 0.05 LSB |
+| | | spread of VCM, TAPL, TAPH, VXL and VXH ahead of F0 and R2, tt (cbe060c) | 0.377, 0.190, 0.196, 0.425, 0.438 mV | 0.384, 0.197, 0.195, 0.429, 0.421 mV | no row |
 | function | as conversion | error_lsb, tt | -0.4269 to 0.4269 | -0.4267 to 0.4267 | 0.057 LSB |
 | wakeup | as conversion | first_sample_us, tt | 2.1232 us | 2.1232 us | 0.0027 us |
 | wakeup_fast | as conversion | first_sample_us, tt | 1.1232 us | 1.1232 us | 0.0027 us |
@@ -275,6 +276,8 @@ The control logic is SystemVerilog in `rtl/`. `adc_ctrl` is a small always-on sl
 ## Measurement
 
 Every conversion is scored as code + 0.5 - x, with x = (VIN - REFL)/LSB taken at the moment that S1 actually opens (the last fall of P_TRK before P_SMPIN opens), so an ideal quantizer scores within half an LSB. `measure/codes.py` computes the score and `measure/conversion.py` reads the record that a deck writes and prints one `error_lsb` for each conversion. The wake-up decks also fail unless the first sample comes within one clock of 2 us (or 1 us) after the release and its START was taken by then.
+
+The `conversion` deck also records VCM, both ladder taps, both VX levels and the G2A far plate, and `measure/taps.py` prints them 2 ns ahead of F0 and R2 of every bit, with the spread of each level over the run and the far plate against the VX that it sits on at R2. A level read at the edge itself would hold the kick of the switch that opens there, which belongs to the S/H's and the G2A's own offset. These prints judge no row. They show a disturbance of the references by the comparator or by the G2A at the moments when the S/H sample and the G2A charge are fixed.
 
 Phase margins come from the loop itself. Each loop bench breaks the loop between the two loop ports with a series voltage source and, in a second AC run, a shunt current (Middlebrook's double injection), and `measure/loopgain.py` combines the two return ratios into the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2) and prints the lowest margin over every unity crossing. `amp_loop` also prints the overshoot of an 8 mV step in the amplify configuration.
 
