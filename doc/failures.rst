@@ -118,13 +118,36 @@ With P_LATCH driven through ``lvlup`` the kickback rose to 0.556 mV at tt. The f
 Comparator offset with mismatch
 -------------------------------
 
-The comparator has an offset sigma of 2.2 mV over 30 seeds at tt, a 3-sigma range of -5.9 mV to +7.3 mV against the 4 mV of ``comp_offset_mismatch``. About 1.5 mV comes from the 44 um2 input pair and the rest from the latch divided by a preamplifier gain of 11. The row is unmet after three attempts, each judged with ``comp_offset`` over 30 seeds and with ``sha_loop``, which hangs the comparator on B and VCM as the macro does:
+The first comparator had an offset sigma of 2.2 mV over 30 seeds at tt, a 3-sigma range of -5.9 mV to +7.3 mV against the 4 mV of ``comp_offset_mismatch``. About 1.5 mV came from the 44 um2 input pair and the rest from the latch divided by a preamplifier gain of 11. The row was unmet after three attempts, each judged with ``comp_offset`` over 30 seeds and with ``sha_loop``, which hangs the comparator on B and VCM as the macro does:
 
 1. Four 11u/4u fingers a side (176 um2), 240 kOhm loads for a gain of about 19, 4u/0.9u latch inputs, 4u cross-coupled devices and 6u/1u cascodes. The sigma fell to 0.87 mV and the row was met, but the S/H hold error rose to 20 mV at tt, 31 mV at ss and 10 mV at ff. When B steps down by 2 V from a held 2.5 V to a 0.5 V residue, the large input pair kicks the common-source node from 0.86 V to 0.15 V, and the VCM-side device then draws about 210 fC from the 20 kOhm VCM tap while the node recovers through the 240 kOhm loads. VCM stands 19 mV high when the S/H takes its sample at F0.
 2. The same design with the input pair back at two 11u/2u fingers a side. The hold error was 0.57 mV at tt but 2.6 mV at ff, and the S/H gain at the high end 69.8 dB at tt.
 3. The large pair of attempt 1 with 2 pF of cap_cmim on the common-source node. The hold error was still 2.4 mV at tt.
 
-The comparator keeps the first design with its decoupled cascode bias (commit "Drive the comparator latch and the buffer switches through lvlup"), with which every other row of the comparator and of the S/H is met. A lower-impedance VCM for the comparator, or a clamp on the common-source node, would be the remedy.
+The comparator then kept the first design with its decoupled cascode bias (commit "Drive the comparator latch and the buffer switches through lvlup"), with which every other row of the comparator and of the S/H was met.
+
+The kit's mismatch parameters for sg13_hv_nmos give a threshold sigma of 7 mV and a current-factor sigma of 0.5% for a device of 1 um2, each falling with the square root of the gate area. Each side of the first pair is two fingers of 22 um2, so the pair alone should give 1.49 mV. The 0.9 um2 latch inputs give about 10 mV of threshold difference at the latch, which the gain of 11 brings to about 1 mV, and their current factor adds to it because they start the regeneration at a large overdrive. Three 30-seed runs of ``comp_offset`` at tt, each with one group at four times its area and its former W/L, split the sigma seed by seed, because a change of size alone leaves each seed's draws as they were:
+
+===========================================  ================================  ==================
+Group                                        Sigma with the group at 4x area   Sigma of its part
+===========================================  ================================  ==================
+input pair, two 11u/2u fingers a side        1.75 mV (22u/4u fingers)          1.51 mV
+latch inputs xml1 and xml2, 2u/0.45u         1.82 mV (4u/0.9u)                 1.30 mV
+cross-coupled latch devices xml3 to xml6     1.78 mV (with the latch inputs)   0.36 mV
+all other devices                                                              0.37 mV
+===========================================  ================================  ==================
+
+The first design itself reads a sigma of 2.20 mV and a mean of +0.72 mV in the same runs. The input pair and the latch inputs carry nearly all of it.
+
+The new remedy enlarges both and leaves the VCM tap alone. The charge that the INN side draws from VCM when B steps by 2 V is set by its overlap capacitance and its channel, and it must come through the 20 kOhm of the tap. With the gate of the large pair on it, the tap decays with about 24 ns, so only the charge that is still moving 40 ns after R0 is seen at the sample at F0. The preamplifier is therefore built to finish its transaction with VCM early. Each attempt below was judged with ``comp_offset`` over 30 seeds at tt, ``comp_check`` at tt, ss and ff and ``sha_loop`` at tt, ss and ff:
+
+1. Eight 11u/2u fingers a side (176 um2) and 8u/1.8u latch inputs, the rest as in the first design. The sigma was 0.78 mV (-2.34 mV to +2.36 mV at 3 sigma), but the hold error was 0.49, 2.56 and 0.61 mV at tt, ss and ff, and the kickback 0.95, 0.72 and 2.33 mV. At ss the INP side is in triode while B is held at 2.5 V, and when B falls its channel empties into the tail. The tail fell to 0.2 V, the INN side pulled its output close to VSS, and the tail then recovered through the 150 kOhm load, so VCM stood 2.1 mV off at the sample. After a step up, the cascode of the side that turns off settled by subthreshold current, and its source, rising under the INN Cgd, drew about 10 nA from VCM up to the sample.
+2. A third tail unit (15 uA) with 100 kOhm loads for the same drop, an NMOS clamp from AVDD on each output with its gate on vcas, and a bleed of about 0.3 uA on each cascode source. The sigma was 0.68 mV (-1.80 mV to +2.28 mV) and the hold error 0.52, 0.48 and 0.48 mV, but the kickback was 1.18, 0.90 and 2.08 mV. The latch inputs, at 16 times their former area, form their channels from pren and prep when the latch tail falls, and both outputs dipped by about 1.1 V, which reached B through the cascodes. In a copy of ``comp_check`` the same preamplifier with the former latch inputs read 0.36 mV at tt and 0.46 mV at ff.
+3. The latch tail narrowed to 1u/8u, so that the latch starts over a few nanoseconds, cross-coupled devices of 3.6 um2, 0.5 pF on vcas, and the filtered reference of the plan, 20 kOhm of rppd from INN to the INN gates with 1 pF of cap_cmim on that node. The sigma was 0.71 mV, the kickback 0.25, 0.21 and 0.30 mV and the decision 5.8 ns to 7.6 ns, but the hold error was 2.58, 2.02 and 2.95 mV. In a copy of the ``sha_loop`` deck with both 2 V steps of B in its first two periods, VCM stood 1.85 mV off at the sample at tt after the step down (0.13 mV without the filter), and the filtered node stood 1.18 mV off VCM. The filter cannot hold the charge back, because the charge still comes through the tap, and the added capacitor slows the tap's recovery towards the time constant of 20 kOhm with both capacitors.
+4. The same without the filter. The sigma was 0.73 mV (-2.05 mV to +2.34 mV), the kickback 0.25, 0.21 and 0.30 mV, the decision 5.8 ns to 7.6 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV, but ``conversion`` at tt stopped at 25.26 us with "timestep too small". When P_LATCH rose, the channel that formed in the 1u/8u latch tail drew its charge from lat_tail, which rose to 4.7 V, above AVDD, and the trapezoidal steps of the macro deck failed there.
+5. A latch tail of 0.5u/4u, with the same W/L and a quarter of the gate. The sigma is 0.73 mV, -2.05 mV to +2.34 mV at 3 sigma with a mean of +0.15 mV. The kickback is 0.23, 0.20 and 0.27 mV, the decision 5.3 ns to 7.0 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV. ``conversion`` at tt reads an error of -0.5 LSB to 0 LSB and an active power of 1.436 mW. Kept.
+
+The row is met, and the sigma is within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for. The S/H hold error rose from 0.33 mV to 0.51 mV at tt, because the pair still draws 30 fC to 57 fC from VCM at each 2 V step of B over the three corners, and 0.1 mV to 0.33 mV of it is left at the sample. The comparator now draws about 20 uA from AVDD at tt and 28 uA at ff. Its latch starts slowly, so in the S/H fixture its kick reaches VCM about 0.7 ns after S1 has opened and is spread over the next 10 ns, and the latch line needs no delay of its own.
 
 Comparator offset read from a ramp
 ----------------------------------
