@@ -73,6 +73,13 @@ Over 30 seeds at tt the offset referred to the input has a sigma of 2.28 mV, so 
 
 The fold sources and sinks carry twice and 1.2 times the input pair's transconductance, so their threshold mismatch dominates. Meeting 2 mV needs about ten times their present area, which puts several picofarads on the fold nodes. The amplifier therefore keeps the sizes of the third hold-step attempt, with which every other row is met, and the row stands in ``signoff/pending`` with its best figure. Offset cancellation, for example an output offset storage phase, would be the remedy.
 
+Offset storage that switches the RES plate onto VCM in reset is ruled out, because it dumps up to 0.5 pC into the VCM tap in every bit. The remedy that followed lowers the gm/ID of the fold sources and sinks and gives the input pair the area that its own threshold mismatch needs. A DC sensitivity run of the amplifier in reset, with the threshold, length, width and mobility of one device at a time moved by one sigma of the kit's mismatch model, predicts a sigma of 2.14 mV for the old sizes. Of its variance, 45% came from the sources (28% from the 3 nm length mismatch of their 0.6 um gates alone, which more width does not reduce), 30% from the sinks, 22% from the pair and 3% from the boosters. The sources went to 144u/3u at gm/ID 6, with their mirror copies at 12u/3u, and a 1.2u/1u bias diode puts about 0.3 V across them. The sink bias diode went to 1.5u/2.4u. Each attempt below was judged on the schematic with a 30-seed run of ``amp_offset`` at tt, with ``amp_gain`` (``--samples 0``) and ``amp_loop`` at tt, ss and ff, and with ``amp_offset`` without mismatch at ss and ff:
+
+1. Input pair 200u/2u at gm/ID 18 and sinks 80u/3u at gm/ID 9. The sigma fell to 0.465 mV (-1.38 mV to +1.42 mV at 3 sigma), the offset without mismatch was +0.04, -0.04 and +0.12 mV at tt, ss and ff, and the worst gain was 1.99944 at ss. The phase margin in reset fell to 61.5 degrees at tt and 57.2 degrees at ff against 60. The 1.4 pF of sink gate on the mirror node n1 put a pole near the crossover, and the larger pair raised the crossover. In an injection deck of the amplifier alone at ff, the old sinks brought the reset margin back to 67.6 degrees and the old pair to 75.8 degrees.
+2. Input pair 160u/2u at gm/ID 17, sinks 50u/2.5u at gm/ID 8, and the booster mirror xbn3 and xbn4 at 5.2u/2u. The sigma was 0.554 mV (-1.65 mV to +1.67 mV at 3 sigma), the offset without mismatch +0.02, -0.07 and +0.08 mV, the worst gain 1.99946 at ss, and the smallest phase margin 67.0, 68.5 and 63.1 degrees at tt, ss and ff. These sizes are kept.
+
+The larger pair moved the charge that S4 and S7 leave on the summing node, and their dummies were re-centred on the extraction (see "Summing-node charge of the larger input pair"). On the extracted amplifier, ``amp_offset`` over 30 seeds at tt then reads a sigma of 0.483 mV and -1.43 mV to +1.48 mV at 3 sigma, which meets the row.
+
 Amplifier phase margin in hold without Cs
 -----------------------------------------
 
@@ -299,3 +306,13 @@ Release deck stopped when its netlist was regrouped
 ---------------------------------------------------
 
 ``benches/logic_switch_fixture.sp`` repeats the part of ``top/adc8_cells.sp`` that holds the logic, its supply switch and the wire loads on its lines. Moved into one subcircuit that both files instance, with the same elements and values, ``pd`` at ff read the same 0.45475 uA and 0.67429 uA, but ``pd_release`` at ff stopped with "timestep too small" at node ``clk`` at 1.751 us (``signoff sim signoff/adc.toml pd_release --corner ff`` on the working tree after commit 9f024e8). Only the order of the elements changed, so the deck is at the edge of convergence at the CLK edges even at a charge tolerance of 1e-16 C (the note "Release deck stopped at the clock edges"). The fixture keeps its own copy of that netlist, in the order that converges, until the release deck converges with margin; that is still open.
+
+Summing-node charge of the larger input pair
+--------------------------------------------
+
+The 160u/2u input pair (see "Amplifier offset with mismatch") puts about 0.7 pF of gate on x, which changes how the channel charge of S4 and S7 divides between x and their other side. On the schematic the hold step of ``amp_gain`` rose by about 0.37 mV at tt, 0.26 mV at ss and 0.58 mV at ff against the old sizes, and a copy of the tt deck cut to the first bit gave the same rise with only the pair changed (0.96 mV against 0.60 mV). On the extraction, with the old dummies, the offset of ``amp_offset`` was +0.41, +0.24 and +0.60 mV at tt, ss and ff, and the hold step +0.18 to +0.35 mV at tt, +0.14 to +0.27 mV at ss and +0.23 to +0.50 mV at ff. From the slopes of the earlier re-centrings, the S4 dummies were widened from 0.8u and 1.6u to 1.05u and 2.1u, and the S7 NMOS dummy from 0.62u to 0.66u. The extracted offset is now +0.02, +0.04 and -0.01 mV, and the hold step -0.09 to +0.09 mV at tt, -0.05 to +0.09 mV at ss and -0.15 to +0.13 mV at ff.
+
+Input row of the larger pair
+----------------------------
+
+Drawn as five one-finger units a side, the 160u/2u pair had 32 um fingers, whose far ends lay more than 20 um from the tap strip below them, and ``make rules`` found 12 LU.b violations. Ten units a side bring each finger to 16 um. The longer row is centred on the x trunk, so it then pushed the tail past the west ring, which broke DRC there and shorted IBIAS to the substrate in LVS. The tail now sits east of the pair. Devices with long gates take fingers up to four times their length, which keeps the source row (144u/3u sources) at 100 um, inside the width of the capacitor array.
