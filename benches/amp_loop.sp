@@ -49,8 +49,10 @@ xs3n vsh p_s3 bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xs3p vsh p_s3_b bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xcs bcs vcm_src cap_cmim w=25.78u l=25.78u
 
-* give the summing node a DC path that is open at AC, because it floats outside reset
-lop res xdut.x 1g
+* give the summing node a DC path, because it floats outside reset
+* A 1 GH inductor in its place stopped the amplify transient in its first steps at ss ("timestep too small" on vcm).
+* 1 GOhm is open beside the summing node's picofarads above a few hundred hertz, so the margins do not move.
+rop res xdut.x 1g
 
 .save v(out) v(res) i(vinj) v(ibias) i(vavdd)
 

@@ -316,3 +316,8 @@ Input row of the larger pair
 ----------------------------
 
 Drawn as five one-finger units a side, the 160u/2u pair had 32 um fingers, whose far ends lay more than 20 um from the tap strip below them, and ``make rules`` found 12 LU.b violations. Ten units a side bring each finger to 16 um. The longer row is centred on the x trunk, so it then pushed the tail past the west ring, which broke DRC there and shorted IBIAS to the substrate in LVS. The tail now sits east of the pair. Devices with long gates take fingers up to four times their length, which keeps the source row (144u/3u sources) at 100 um, inside the width of the capacitor array.
+
+Amplifier loop bench stopped at ss
+----------------------------------
+
+With the new amplifier sizes, ``amp_loop`` on the extraction at ss stopped its amplify transient at 10 ps with "timestep too small" on vcm, as the old sizes had done on the schematic at ss and ff. The transient also stopped without the AC runs before it, and a 0.1 ns step or trapezoidal steps each cured some corners and broke others. It runs once a 1 GOhm resistor takes the place of the 1 GH inductor that gives the summing node its DC path. Copies of the tt, ss and ff decks ran with it for the old sizes on the schematic and for the new sizes on the schematic and on the extraction, with the same phase margins to 0.01 degree, because 1 GOhm is open beside the summing node's picofarads above a few hundred hertz.
