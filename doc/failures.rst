@@ -344,3 +344,8 @@ Amplifier loop bench stopped at ss
 ----------------------------------
 
 With the new amplifier sizes, ``amp_loop`` on the extraction at ss stopped its amplify transient at 10 ps with "timestep too small" on vcm, as the old sizes had done on the schematic at ss and ff. The transient also stopped without the AC runs before it, and a 0.1 ns step or trapezoidal steps each cured some corners and broke others. It runs once a 1 GOhm resistor takes the place of the 1 GH inductor that gives the summing node its DC path. Copies of the tt, ss and ff decks ran with it for the old sizes on the schematic and for the new sizes on the schematic and on the extraction, with the same phase margins to 0.01 degree, because 1 GOhm is open beside the summing node's picofarads above a few hundred hertz.
+
+VCM at the sample after the larger input pairs
+----------------------------------------------
+
+With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halve the tap's resistance and its time constant, and VCM is within -0.31 mV to +0.38 mV at F0 at tt. The segments keep the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps match as before, and the power-down switches are twice as wide, so that the switch resistance keeps its share of the string. The two end segments are 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff reads 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before.
