@@ -176,6 +176,29 @@ end
 echo "refbuf_hi: $&err0 mV at 0 pF, $&err2 mV at 1.5 pF"
 echo "farplate_error_mv = $&err"
 
+* read each far plate's mean slope between 20% and 80% of its step from R1
+foreach n lt0 lt2 ht0 ht2
+  let vstart = v(fp_$n)[0]
+  meas tran vend find v(fp_$n) at=550n > /dev/null
+  let level20 = vstart + 0.2*(vend - vstart)
+  let level80 = vstart + 0.8*(vend - vstart)
+  meas tran t20 when v(fp_$n)=$&level20 cross=1 from=300n > /dev/null
+  meas tran t80 when v(fp_$n)=$&level80 cross=1 from=300n > /dev/null
+  let slew_$n = 0.6*abs(vend - vstart)/(t80 - t20)*1e-6
+end
+let slew = slew_lt0
+if slew_lt2 < slew
+  let slew = slew_lt2
+end
+echo "refbuf_lo: slew $&slew_lt0 V/us at 0 pF, $&slew_lt2 V/us at 1.5 pF"
+echo "slew_v_per_us = $&slew"
+let slew = slew_ht0
+if slew_ht2 < slew
+  let slew = slew_ht2
+end
+echo "refbuf_hi: slew $&slew_ht0 V/us at 0 pF, $&slew_ht2 V/us at 1.5 pF"
+echo "slew_v_per_us = $&slew"
+
 * inject into one loop at a time, voltage then current
 foreach n l0 l1 l2 h0 h1 h2
   echo "refbuf_loop: loop $n"

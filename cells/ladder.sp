@@ -17,8 +17,10 @@ xr_2 TAPL VCM VSS rppd w=2u l=152u b=0 $ 20 kOhm
 xr_3 VCM TAPH VSS rppd w=2u l=152u b=0 $ 20 kOhm
 xr_4 TAPH top VSS rppd w=2u l=152u b=0 $ 20 kOhm
 
-* decouple VCM
+* decouple VCM and the buffer taps
 xc_vcm VCM VSS cap_cmim w=26u l=26u $ 1.02 pF: 20 kOhm source, 20 ns time constant
+xc_tapl TAPL VSS cap_cmim w=36u l=36u $ 1.95 pF: takes the kick of the refbuf_lo pair's gate charge, 20 ns from 10 kOhm
+xc_taph TAPH VSS cap_cmim w=36u l=36u $ 1.95 pF: the same for refbuf_hi
 
 * wire loads
 cw_tapl TAPL VSS 20f $ wire load estimate
