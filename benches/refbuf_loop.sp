@@ -1,4 +1,4 @@
-* reference buffer loop and far-plate settling
+* reference buffer loop, far-plate settling and slew
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vpd pd 0 0

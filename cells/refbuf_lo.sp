@@ -13,23 +13,23 @@ xmt3 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd
 xmt4 tail pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit copy of mbp
 
 * input pair, OUT fed back to the minus input
-xmi_p d2 INP tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ gm/ID 8 at L=2u, 0.36 uA/um, 10 uA: 56 um2 for 0.85 mV pair sigma
-xmi_n d1 FB tail AVDD sg13_hv_pmos w=28u l=2u ng=1 as=9.52p ad=9.52p ps=56.68u pd=56.68u $ same as mi_p
+xmi_p d2 INP tail AVDD sg13_hv_pmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ gm/ID 8 at L=3u, 0.22 uA/um, 10 uA: 144 um2 for 0.56 mV pair sigma
+xmi_n d1 FB tail AVDD sg13_hv_pmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u $ same as mi_p
 
 * mirror load, degenerated
 xml_1a d1 d1 s1 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ two units: gm/ID 10 at L=2u, 0.67 uA/um, 32 um2
 xml_1b d1 d1 s1 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit of the load
 xml_2a d2 d1 s2 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ same as ml_1a
 xml_2b d2 d1 s2 VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit of the load
-xrd_1 s1 VSS VSS rppd w=2u l=100u b=0 $ 13 kOhm, gm R 1.4: cuts the mirror share by 2.4 for a 0.14 V drop
-xrd_2 s2 VSS VSS rppd w=2u l=100u b=0 $ same as rd_1
+xrd_1 s1 VSS VSS rppd w=2u l=130u b=0 $ 17 kOhm, gm R 1.8: cuts the mirror share by 2.8 for a 0.18 V drop
+xrd_2 s2 VSS VSS rppd w=2u l=130u b=0 $ same as rd_1
 
 * output stage, 25 uA
-xmo1 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ Vgs of the degenerated load at 5 uA: no systematic offset
-xmo2 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo3 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo4 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
-xmo5 OUT d2 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit of the output device
+xmo1 OUT d2 VSS VSS sg13_hv_nmos w=0.36u l=0.5u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ short L keeps d2 light, sized to the degenerated load's gate voltage
+xmo2 OUT d2 VSS VSS sg13_hv_nmos w=0.36u l=0.5u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ unit of the output device
+xmo3 OUT d2 VSS VSS sg13_hv_nmos w=0.36u l=0.5u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ unit of the output device
+xmo4 OUT d2 VSS VSS sg13_hv_nmos w=0.36u l=0.5u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ unit of the output device
+xmo5 OUT d2 VSS VSS sg13_hv_nmos w=0.36u l=0.5u ng=1 as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ unit of the output device
 xms1 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ source, five units of mbp: 25 uA
 xms2 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
 xms3 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
@@ -37,8 +37,8 @@ xms4 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=
 xms5 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ unit of the source
 
 * Miller compensation
-xcc d2 cz cap_cmim w=24.5u l=24.5u $ 0.90 pF for the larger gm of the pair: 15 uA / 0.9 pF = 16 V/us at ss
-xrz cz OUT VSS rppd w=1u l=85u b=0 $ 22 kOhm: zero near the output pole at 2.5 pF
+xcc d2 cz cap_cmim w=25u l=25u $ 0.94 pF: 15.8 uA / 1.04 pF (wcs) = 15.2 V/us at ss
+xrz cz OUT VSS rppd w=1u l=110u b=0 $ 29 kOhm: zero at 8 MHz, just below the output pole at 1.5 pF
 
 * clamp the gates in power-down
 xmpd_nb IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the bias mirror off

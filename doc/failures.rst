@@ -187,6 +187,14 @@ For ``refbuf_hi``:
 
 Both rows stay unmet. The input pairs now dominate (0.86 mV for ``refbuf_lo`` and 1.76 mV for ``refbuf_hi``), and meeting the rows needs about 250 um2 for each PMOS and 600 um2 for each NMOS input device, whose gate capacitance on FB costs phase margin that the buffers no longer have. A larger output stage current beyond the 50 uA budget, or trim, would be the remedies. Note that the 30 seeds draw per device in netlist order, so a change to one buffer moved the other's figure from -8.63/+10.15 mV to -7.69/+8.37 mV with its netlist unchanged.
 
+The next remedy grew the input pairs in area at about their gm/ID, decoupled TAPL and TAPH with 1.95 pF of cap_cmim each, and rebalanced Cc, the nulling resistor and the mirror, with I_tail/Cc held at 15 V/us or more at ss (wcs capacitors). DC sensitivities of each device showed that the mirrors weighed as much as the pairs (0.81 mV against 0.90 mV of sigma in ``refbuf_lo``, 1.45 mV against 1.77 mV in ``refbuf_hi``), so both had to shrink. A large pair loads the buffer in two ways. Its gate charge (about 1 fF/um2 from gate to drain at these bias points) and its drain capacitance slow the first stage. The output devices were long (2u), and their load on d2, where the nulling resistor forms a pole, cost up to 14 degrees against short devices at the same gate voltage. Each attempt was judged with ``refbuf_offset`` over the 30 fixed seeds at tt and with ``refbuf_loop`` at tt, ss and ff, both buffers in the same runs:
+
+1. The pairs at the area of the earlier estimate, 64u/4u (256 um2) in ``refbuf_lo`` and four 12u/12.5u units a side (600 um2) in ``refbuf_hi``, Cc 0.96 pF in both, nulling resistors of 22 kOhm and 18 kOhm. Sigma 1.10 mV (-3.41 to +3.19 mV) and 1.32 mV (-3.96 to +3.98 mV), because the mirrors now dominated. The phase margin fell to 49.2 degrees (``refbuf_lo``) and 35.4 degrees (``refbuf_hi``) at ff with 1.5 pF.
+2. 30 uA of tail and 15 uA (``refbuf_lo``) or 20 uA (``refbuf_hi``) of output current, which allows Cc of 1.44 pF. Pairs of 72u/4u and four 12u/8u units a side, mirror units of 8u/4u and 12u/2u on 19.5 kOhm, nulling resistors of 26 kOhm, short output devices. Sigma 0.52 mV and 0.57 mV, but the output devices could not sit at the mirror's higher gate voltage and keep their transconductance. The systematic offsets of -0.53 mV and +0.65 mV put the rows at -2.09 mV and +2.35 mV, ``refbuf_settle`` read 0.92 mV at tt, and the phase margin was 47.3 and 51.8 degrees at ff.
+3. 20 uA of tail again. ``refbuf_lo`` with a 48u/3u pair, 17 kOhm of mirror degeneration, five 0.36u/0.5u output units, Cc 0.94 pF and 29 kOhm. ``refbuf_hi`` with two 8u/8u units a side, two 12u/2u mirror units a side on 13 kOhm, three 1.8u/0.5u output units, Cc 0.87 pF and 34 kOhm. The short output devices at the mirror's gate voltage gave back the margin. Sigma 0.79 mV (-2.70 to +2.04 mV) and 1.08 mV (-3.00 to +3.49 mV), phase margin at least 66.3 and 65.6 degrees at every corner and load, far-plate error at most 0.15 mV, slew at least 114 V/us. Kept.
+
+Both rows stay unmet. Across these designs a sigma of about 0.55 mV came only with about 50 degrees of phase margin at ff, and 65 degrees held only down to about 0.8 mV in ``refbuf_lo`` and 1.0 mV in ``refbuf_hi``, because the slew bound caps Cc and every larger pair or slower mirror brings the second pole toward the crossover. Trim, offset cancellation or a larger budget than 50 uA would be the remedies.
+
 Reference buffer settling row
 -----------------------------
 
