@@ -19,8 +19,10 @@ xr_2 TAPL VCM VSS rppd w=2.83u l=107.5u b=0 $ 10 kOhm
 xr_3 VCM TAPH VSS rppd w=2.83u l=107.5u b=0 $ 10 kOhm
 xr_4 TAPH top VSS rppd w=2.83u l=107.25u b=0 $ same as xr_1 at the top switch
 
-* decouple VCM
+* decouple VCM and the buffer taps
 xc_vcm VCM VSS cap_cmim w=26u l=26u $ 1.02 pF: 10 kOhm source, 16 ns time constant with the gates on VCM
+xc_tapl TAPL VSS cap_cmim w=36u l=36u $ 1.95 pF: takes the kick of the refbuf_lo pair's gate charge, 15 ns from 7.5 kOhm
+xc_taph TAPH VSS cap_cmim w=36u l=36u $ 1.95 pF: the same for refbuf_hi
 
 * wire loads
 cw_tapl TAPL VSS 20f $ wire load estimate
