@@ -126,7 +126,7 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - G2A offset storage with the RES plate at VCM during reset dumps up to 0.5 pC into the VCM tap in every bit, a step of hundreds of millivolts on its 1 pF of decoupling, which leaves about 0.5 mV referred to the input at R2.
      - That form of offset storage is dropped. The G2A offset is cut at its fold sources and sinks where the ss headroom allows, and no remedy switches charge onto the VCM tap.
-     - The G2A has no offset storage. ``conversion`` prints VCM, both ladder taps, both VX levels and the far plate 2 ns ahead of F0 and R2 of every bit at tt, ss and ff (``measure/taps.py``), with the spread of each level over the run. Those prints showed that the larger input pairs of the comparator and the G2A, which switch no charge, still drew enough from VCM to leave it 2.9 mV off at F0 at tt on the 20 kOhm ladder, and the ladder went to 10 kOhm segments (``doc/failures.rst``, "VCM at the sample after the larger input pairs"). R2 stayed within 0.05 mV.
+     - The G2A has no offset storage. ``conversion`` prints VCM, both ladder taps, both VX levels and the far plate 2 ns ahead of F0 and R2 of every bit at tt, ss and ff (``measure/taps.py``), with the spread of each level over the run. Those prints showed that the larger input pairs of the comparator and the G2A, which switch no charge, still drew enough from VCM to leave it 2.9 mV off at F0 at tt on the 20 kOhm ladder, and the ladder went to 10 kOhm segments (``doc/failures.rst``, "VCM at the sample after the larger input pairs"). At R2, VCM stayed within 0.06 mV of 1.5 V.
    * - DR24
      - high
      - The macro decks were budgeted in minutes of one machine, but d614d91 took 358 CPU-minutes and failed on a ``pd`` time-out on one 8-core machine and 182 CPU-minutes on another. The ``function`` run alone took about its whole allowance on the slower machine.
