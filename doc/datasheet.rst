@@ -151,7 +151,7 @@ The control logic is synthesisable SystemVerilog in ``rtl/``. ``adc_ctrl`` is th
 Figures
 -------
 
-Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit 457c41f on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 38 of 42 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
+Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit dccd5d7 on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 39 of 43 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
 
 The converter, ``signoff run signoff/adc.toml``:
 
@@ -163,16 +163,16 @@ The converter, ``signoff run signoff/adc.toml``:
    "wakeup", "wakeup.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp"
    "wakeup_1us", "wakeup_fast.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp (stretch)"
    "bias_startup", "bias_startup.settle_us", "<= 1 us", "0.29378", "0.30922", "0.28517", "met on the schematic"
-   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45475 to 0.67429", "met on the extracted amp"
+   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45585 to 0.67527", "met on the extracted amp"
    "active_power", "conversion.active_mw", "<= 1.6 mW", "1.4146", "", "", "met on the extracted amp"
    "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9995", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
    "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9974 to 2.0018", "", "", "met on the extracted amp"
-   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "77 to 97.86", "78.2 to 99.8", "75.61 to 97.69", "met on the extracted amp"
+   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "77 to 97.86", "78.2 to 99.8", "75.61 to 97.68", "met on the extracted amp"
    "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "65.28 to 80.67", "66.98 to 82.04", "62.99 to 79.07", "met on the schematic"
-   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "63.6 to 86.27", "65.35 to 90.79", "60.47 to 82.46", "met on the schematic"
-   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.945", "7.9608", "7.944", "met on the model, with block parameters from the extracted amp"
-   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.945", "7.9608", "7.944", "met on the model, with block parameters from the extracted amp (stretch)"
-   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.3017", "1.045", "1.6824", "met on the model against the transistors, with the extracted amp"
+   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "69.29 to 79.15", "71.79 to 86.56", "65.63 to 75", "met on the schematic"
+   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.9419", "7.9576", "7.9273", "met on the model, with block parameters from the extracted amp"
+   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.9419", "7.9576", "7.9273", "met on the model, with block parameters from the extracted amp (stretch)"
+   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.3156", "1.3444", "1.6584", "met on the model against the transistors, with the extracted amp"
    "logic_bench", "logic_bench.failures", "<= 0", "0", "", "", "met on the RTL and model in Verilator"
    "logic_reset", "logic_reset.unknown_outputs", "<= 0", "0", "", "", "met on the RTL in Icarus"
    "flow_violations", "flow.route_violations", "<= 0", "0", "", "", "met on the stock OpenROAD flow"
@@ -192,16 +192,17 @@ The converter, ``signoff run signoff/adc.toml``:
    "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.859", "74.076", "73.913", "met on the schematic"
    "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "72.793", "72.799", "73.891", "met on the schematic"
    "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "-0.102", "0.077", "-0.246", "met on the extracted amp"
-   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.001 to 0.002", "0 to 0.003", "0.003 to 0.027", "met on the schematic"
+   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.104 to 0.114", "0.106 to 0.149", "0.132 to 0.139", "met on the schematic"
+   "refbuf_slew", "refbuf_loop.slew_v_per_us", ">= 15 V/us", "136.53 to 149.44", "114.06 to 130.71", "150.76 to 162.43", "met on the schematic"
    "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "0.0825", "0.016", "0.0875", "met on the extracted amp"
    "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-5.5341 to 5.7728", "", "", "unmet on the extracted amp"
    "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-5.8801 to 7.31", "", "", "unmet on the schematic"
-   "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-3.224 to 3.4693", "", "", "unmet on the schematic"
-   "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-6.3584 to 6.7722", "", "", "unmet on the schematic"
+   "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-2.7041 to 2.0416", "", "", "unmet on the schematic"
+   "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-3.0005 to 3.4889", "", "", "unmet on the schematic"
    "sha_offset_mismatch", "sha_offset.offset_mv", ">= -3.9 and <= 3.9 mV", "-0.090113 to 0.057692", "", "", "met on the schematic"
-   "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.0587 to 1.908", "", "", "met on the schematic"
-   "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.3 to 1.2865", "", "", "met on the schematic"
-   "ladder_tap_hi_mismatch", "refbuf_offset.tap_hi_error_mv", ">= -2 and <= 2 mV", "-1.5502 to 0.53928", "", "", "met on the schematic"
+   "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.0587 to 1.9079", "", "", "met on the schematic"
+   "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.3001 to 1.2865", "", "", "met on the schematic"
+   "ladder_tap_hi_mismatch", "refbuf_offset.tap_hi_error_mv", ">= -2 and <= 2 mV", "-1.5503 to 0.53922", "", "", "met on the schematic"
 
 The drawn amplifier on its own, ``signoff run signoff/amp.toml``:
 
@@ -215,8 +216,8 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
 .. csv-table::
    :header: "model parameter", "tt", "ss", "ff"
 
-   "vxl", "1.00054", "1.00045", "1.00069"
-   "vxh", "1.99943", "1.99947", "1.99936"
+   "vxl", "1.00043", "1.00036", "1.00052"
+   "vxh", "1.99953", "1.99954", "1.9995"
    "vcm", "1.49999", "1.49996", "1.50001"
    "sha_gain", "0.999825", "0.999839", "0.999853"
    "sha_offset", "1.13751e-05", "9.65078e-05", "-9.51799e-05"
@@ -236,14 +237,14 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
 Accuracy over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (``model/mismatch.py``) in the ``.ci/run`` of commit 22ca117 on a clean clone, whose sign-off run printed the same ``spec/values.csv`` as the run above. From that commit on, each die's DNL and INL come from ``measure.linearity`` on the integer counts of its codes, and of two codes with the same DNL the lower is the die's worst (in the run of 457c41f, where rounding picked one, DNL read -1.317 LSB to +0.994 LSB and INL -1.000 LSB to +1.152 LSB at 3 sigma). Each block's 30 seeds at tt give a mean and a sigma. The seeds of ``amp_gain_mismatch`` come from ``spec/values.csv``, and those of the rows judged on 3 sigma, of which ``values.csv`` holds only the statistic, from each sample's run log (``signoff/pending``, ``mismatch_seeds``). 1,000 dies are drawn with independent normal draws from seed 20261224, and each converts a ramp of 4,137 points (16 a code) from 0.49 V to 2.51 V through the real-number model, with the typical corner's other parameters and no noise. The offset is the first code edge against 0.5 V + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and DNL and INL the worst over the codes, against the line through the first and last edges.
+The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (``model/mismatch.py``) in the run above. Each block's 30 seeds at tt give a mean and a sigma. The seeds of ``amp_gain_mismatch`` come from ``spec/values.csv``, and those of the rows judged on 3 sigma, of which ``values.csv`` holds only the statistic, from each sample's run log (``signoff/pending``, ``mismatch_seeds``). 1,000 dies are drawn with independent normal draws from seed 20261224, and each converts a ramp of 4,137 points (16 a code) from 0.49 V to 2.51 V through the real-number model, with the typical corner's other parameters and no noise. The offset is the first code edge against 0.5 V + 1 LSB, the gain error the span from the first to the last edge against 254 LSB, and DNL and INL the worst over the codes, against the line through the first and last edges.
 
 .. csv-table::
    :header: "block value", "row (bench figure)", "mean", "sigma"
 
    "comparator threshold", "comp_offset_mismatch (comp_offset.offset_mv)", "+0.715 mV", "2.198 mV"
-   "VXL against its tap", "refbuf_lo_offset_mismatch (refbuf_offset.lo_offset_mv)", "+0.123 mV", "1.116 mV"
-   "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.207 mV", "2.188 mV"
+   "VXL against its tap", "refbuf_lo_offset_mismatch (refbuf_offset.lo_offset_mv)", "-0.331 mV", "0.791 mV"
+   "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.244 mV", "1.082 mV"
    "tap at 1.0 V", "ladder_tap_lo_mismatch (refbuf_offset.tap_lo_error_mv)", "+0.425 mV", "0.494 mV"
    "tap at 1.5 V (VCM)", "ladder_tap_mid_mismatch (refbuf_offset.tap_mid_error_mv)", "-0.007 mV", "0.431 mV"
    "tap at 2.0 V", "ladder_tap_hi_mismatch (refbuf_offset.tap_hi_error_mv)", "-0.506 mV", "0.348 mV"
@@ -254,19 +255,19 @@ The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (`
 .. csv-table::
    :header: "figure over 1,000 dies", "mean - 3 sigma", "mean + 3 sigma", "worst die"
 
-   "offset", "-0.905 LSB", "+1.095 LSB", "+0.970 LSB"
-   "gain error", "-2.088 LSB", "+1.903 LSB", "+1.998 LSB"
-   "DNL", "-1.316 LSB", "+0.986 LSB", "+1.191 LSB"
-   "INL", "-0.994 LSB", "+1.153 LSB", "+1.283 LSB"
+   "offset", "-0.774 LSB", "+0.803 LSB", "-0.968 LSB"
+   "gain error", "-1.168 LSB", "+1.239 LSB", "+1.248 LSB"
+   "DNL", "-1.284 LSB", "+0.955 LSB", "+1.126 LSB"
+   "INL", "-0.937 LSB", "+1.128 LSB", "+1.249 LSB"
 
-12 of the 1,000 dies (1.2%) miss a code. The plan's aim of a DNL within 0.5 LSB at 3 sigma is not reached: by the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, and its sigma is 2.2 mV. The four offset rows with mismatch stand in ``signoff/pending``.
+12 of the 1,000 dies (1.2%) miss a code. The aim of a DNL within 0.5 LSB at 3 sigma and no missing code is not reached. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, and its sigma is 2.2 mV. A comparator with a sigma of 0.73 mV met its own rows but slowed the residue's recovery in the whole macro at ss, so it was not kept (``doc/failures.rst``, "Comparator offset with mismatch"). The four offset rows with mismatch stand in ``signoff/pending``, those of the buffers at -2.70 mV to +2.04 mV (VXL) and -3.00 mV to +3.49 mV (VXH) at 3 sigma.
 
-Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL -0.147 LSB and worst INL -0.176 LSB against the end-point line (at ss -0.148 LSB and -0.170 LSB, at ff -0.147 LSB and -0.154 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
+Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL +0.137 LSB and worst INL -0.165 LSB against the end-point line (at ss -0.116 LSB and -0.139 LSB, at ff -0.179 LSB and -0.176 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
 
 .. image:: transfer.png
    :alt: model transfer with DNL and INL at tt
 
-Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.59 dB, 7.945 bits (7.961 bits at ss, 7.944 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
+Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.57 dB, 7.942 bits (7.958 bits at ss, 7.927 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
 
 .. image:: spectrum.png
    :alt: spectrum of the ENOB record at tt

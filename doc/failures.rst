@@ -76,9 +76,10 @@ The fold sources and sinks carry twice and 1.2 times the input pair's transcondu
 Offset storage that switches the RES plate onto VCM in reset is ruled out, because it dumps up to 0.5 pC into the VCM tap in every bit. The remedy that followed lowers the gm/ID of the fold sources and sinks and gives the input pair the area that its own threshold mismatch needs. A DC sensitivity run of the amplifier in reset, with the threshold, length, width and mobility of one device at a time moved by one sigma of the kit's mismatch model, predicts a sigma of 2.14 mV for the old sizes. Of its variance, 45% came from the sources (28% from the 3 nm length mismatch of their 0.6 um gates alone, which more width does not reduce), 30% from the sinks, 22% from the pair and 3% from the boosters. The sources went to 144u/3u at gm/ID 6, with their mirror copies at 12u/3u, and a 1.2u/1u bias diode puts about 0.3 V across them. The sink bias diode went to 1.5u/2.4u. Each attempt below was judged on the schematic with a 30-seed run of ``amp_offset`` at tt, with ``amp_gain`` (``--samples 0``) and ``amp_loop`` at tt, ss and ff, and with ``amp_offset`` without mismatch at ss and ff:
 
 1. Input pair 200u/2u at gm/ID 18 and sinks 80u/3u at gm/ID 9. The sigma fell to 0.465 mV (-1.38 mV to +1.42 mV at 3 sigma), the offset without mismatch was +0.04, -0.04 and +0.12 mV at tt, ss and ff, and the worst gain was 1.99944 at ss. The phase margin in reset fell to 61.5 degrees at tt and 57.2 degrees at ff against 60. The 1.4 pF of sink gate on the mirror node n1 put a pole near the crossover, and the larger pair raised the crossover. In an injection deck of the amplifier alone at ff, the old sinks brought the reset margin back to 67.6 degrees and the old pair to 75.8 degrees.
-2. Input pair 160u/2u at gm/ID 17, sinks 50u/2.5u at gm/ID 8, and the booster mirror xbn3 and xbn4 at 5.2u/2u. The sigma was 0.554 mV (-1.65 mV to +1.67 mV at 3 sigma), the offset without mismatch +0.02, -0.07 and +0.08 mV, the worst gain 1.99946 at ss, and the smallest phase margin 67.0, 68.5 and 63.1 degrees at tt, ss and ff. These sizes are kept.
+2. Input pair 160u/2u at gm/ID 17, sinks 50u/2.5u at gm/ID 8, and the booster mirror xbn3 and xbn4 at 5.2u/2u. The sigma was 0.554 mV (-1.65 mV to +1.67 mV at 3 sigma), the offset without mismatch +0.02, -0.07 and +0.08 mV, the worst gain 1.99946 at ss, and the smallest phase margin 67.0, 68.5 and 63.1 degrees at tt, ss and ff. The larger pair moved the charge that S4 and S7 leave on the summing node, and their dummies were re-centred on the extraction (see "Summing-node charge of the larger input pair"). On the extracted amplifier, ``amp_offset`` over 30 seeds at tt then read a sigma of 0.483 mV and -1.43 mV to +1.48 mV at 3 sigma, and every amplifier row and ``signoff run signoff/amp.toml`` passed. In the whole macro, however, the residue recovered too slowly from the Cs kick at ss. A copy of the ``conversion`` deck that also records RES, VSH and B (``signoff sim signoff/adc.toml conversion --corner ss``, with the larger comparator of "Comparator offset with mismatch" and a ladder of 10 kOhm segments) put RES at F0 between 5.59 mV below and 0.77 mV above its value at F3 over bits 2 to 7 of three conversions, and the held sample up to 9.8 mV off, against -0.23 mV to +0.44 mV for the first amplifier and comparator on the 20 kOhm ladder. After the kick the larger amplifier slewed at about 13.7 V/us against 15 V/us and settled with about 17 ns against 8 ns, because the larger sources and pair load the fold nodes. ``amp_gain`` did not see it, because its own S/H kick is smaller than the macro's.
+3. A faster amplifier for the same check: 84 uA of tail, sources of 172.8u/3u carrying about 72 uA, a 130u/1.5u pair, 40u/2u sinks and S4 at 3u and 6u. In the same macro check at ss, RES at F0 was within -0.24 mV to +0.24 mV of its value at F3 and the held sample within -0.88 mV to +0.39 mV, but the active power rose to 1.58 mW at tt against 1.6 mW, and ``amp_offset`` over 30 seeds at tt on the schematic read -2.11 mV to +1.55 mV at 3 sigma, with -0.30 mV of offset without mismatch. It was not drawn.
 
-The larger pair moved the charge that S4 and S7 leave on the summing node, and their dummies were re-centred on the extraction (see "Summing-node charge of the larger input pair"). On the extracted amplifier, ``amp_offset`` over 30 seeds at tt then reads a sigma of 0.483 mV and -1.43 mV to +1.48 mV at 3 sigma, which meets the row.
+The amplifier therefore returned to the sizes of commit f9ac6ce, and ``amp_offset_mismatch`` stays unmet. The third attempt shows the direction: the fold needs more current to deliver the kick within R0 to F0 at ss with large devices, and the power that it needs must come from elsewhere in the macro.
 
 Amplifier phase margin in hold without Cs
 -----------------------------------------
@@ -152,9 +153,10 @@ The new remedy enlarges both and leaves the VCM tap alone. The charge that the I
 2. A third tail unit (15 uA) with 100 kOhm loads for the same drop, an NMOS clamp from AVDD on each output with its gate on vcas, and a bleed of about 0.3 uA on each cascode source. The sigma was 0.68 mV (-1.80 mV to +2.28 mV) and the hold error 0.52, 0.48 and 0.48 mV, but the kickback was 1.18, 0.90 and 2.08 mV. The latch inputs, at 16 times their former area, form their channels from pren and prep when the latch tail falls, and both outputs dipped by about 1.1 V, which reached B through the cascodes. In a copy of ``comp_check`` the same preamplifier with the former latch inputs read 0.36 mV at tt and 0.46 mV at ff.
 3. The latch tail narrowed to 1u/8u, so that the latch starts over a few nanoseconds, cross-coupled devices of 3.6 um2, 0.5 pF on vcas, and the filtered reference of the plan, 20 kOhm of rppd from INN to the INN gates with 1 pF of cap_cmim on that node. The sigma was 0.71 mV, the kickback 0.25, 0.21 and 0.30 mV and the decision 5.8 ns to 7.6 ns, but the hold error was 2.58, 2.02 and 2.95 mV. In a copy of the ``sha_loop`` deck with both 2 V steps of B in its first two periods, VCM stood 1.85 mV off at the sample at tt after the step down (0.13 mV without the filter), and the filtered node stood 1.18 mV off VCM. The filter cannot hold the charge back, because the charge still comes through the tap, and the added capacitor slows the tap's recovery towards the time constant of 20 kOhm with both capacitors.
 4. The same without the filter. The sigma was 0.73 mV (-2.05 mV to +2.34 mV), the kickback 0.25, 0.21 and 0.30 mV, the decision 5.8 ns to 7.6 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV, but ``conversion`` at tt stopped at 25.26 us with "timestep too small". When P_LATCH rose, the channel that formed in the 1u/8u latch tail drew its charge from lat_tail, which rose to 4.7 V, above AVDD, and the trapezoidal steps of the macro deck failed there.
-5. A latch tail of 0.5u/4u, with the same W/L and a quarter of the gate. The sigma is 0.73 mV, -2.05 mV to +2.34 mV at 3 sigma with a mean of +0.15 mV. The kickback is 0.23, 0.20 and 0.27 mV, the decision 5.3 ns to 7.0 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV. ``conversion`` at tt reads an error of -0.5 LSB to 0 LSB and an active power of 1.436 mW. Kept.
+5. A latch tail of 0.5u/4u, with the same W/L and a quarter of the gate. The sigma was 0.73 mV, -2.05 mV to +2.34 mV at 3 sigma with a mean of +0.15 mV. The kickback was 0.23, 0.20 and 0.27 mV, the decision 5.3 ns to 7.0 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV. ``conversion`` at tt read an error of -0.5 LSB to 0 LSB and an active power of 1.436 mW. In the whole macro at ss, however, the G2A could not deliver the pair's gate charge to B between R0 and F0. The pair is on at a 2.5 V residue and off at 0.5 V, so each large step of B moves its channel charge on top of the Cs kick. A copy of the ``conversion`` deck that also records RES, VSH and B (``signoff sim signoff/adc.toml conversion --corner ss``, ladder of 10 kOhm segments) put RES at F0 between 4.81 mV below and 1.20 mV above its value at F3 with the first G2A, and the held sample up to 6.6 mV off, against -0.23 mV to +0.44 mV with the first comparator.
+6. Two checks of the same kind, with the larger G2A of "Amplifier offset with mismatch": 10 kOhm and 20 kOhm of rppd in series with the INP gates read -9.18 mV and -11.69 mV at F0, because they delay the gate charge without reducing it, and the pair at twice its first area (four 11u/2u fingers a side, the rest as in attempt 5) read -2.41 mV.
 
-The row is met, and the sigma is within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for. The S/H hold error rose from 0.33 mV to 0.51 mV at tt, because the pair still draws 30 fC to 57 fC from VCM at each 2 V step of B over the three corners, and 0.1 mV to 0.33 mV of it is left at the sample. The comparator now draws about 20 uA from AVDD at tt and 28 uA at ff. Its latch starts slowly, so in the S/H fixture its kick reaches VCM about 0.7 ns after S1 has opened and is spread over the next 10 ns, and the latch line needs no delay of its own.
+The comparator therefore returned to its first design, and ``comp_offset_mismatch`` stays unmet. Attempt 5 met the row on its own benches, with a sigma within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for, and its latch, which starts slowly, kicked VCM only about 0.7 ns after S1 had opened. It needs a G2A that delivers the extra charge before F0 at ss: in the same check, a G2A with 84 uA of tail and about 72 uA in each source recovered the residue within 0.24 mV (attempt 3 of "Amplifier offset with mismatch"), at 1.58 mW of active power against the 1.6 mW limit.
 
 Comparator offset read from a ramp
 ----------------------------------
@@ -356,4 +358,4 @@ With the new amplifier sizes, ``amp_loop`` on the extraction at ss stopped its a
 VCM at the sample after the larger input pairs
 ----------------------------------------------
 
-With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halve the tap's resistance and its time constant, and VCM is within -0.31 mV to +0.38 mV at F0 at tt. The segments keep the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps match as before, and the power-down switches are twice as wide, so that the switch resistance keeps its share of the string. The two end segments are 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff reads 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before.
+With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halved the tap's resistance and its time constant, and VCM was within -0.31 mV to +0.38 mV at F0 at tt. The segments kept the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps matched as before, and the power-down switches were twice as wide, so that the switch resistance kept its share of the string. The two end segments were 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff read 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before. The comparator and the G2A later returned to their first pairs ("Comparator offset with mismatch", "Amplifier offset with mismatch"), and with them the ladder returned to its 20 kOhm segments, which keep VCM within -0.19 mV to +0.19 mV at F0 at tt with the first pairs.

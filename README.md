@@ -23,7 +23,7 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 457c41f on 2026-12-25, with an empty HOME, which ran `make test` (123 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 38 of 42 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught), `signoff run signoff/amp.toml` (SIGNOFF PASS) and `make mismatch`, in 16 minutes 35 seconds on 8 cores (section "Continuous integration"). The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
+The figures below come from one run of `.ci/run` on a clean clone of commit dccd5d7 on 2026-12-25, with an empty HOME, which ran `make test` (125 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 39 of 43 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught), `signoff run signoff/amp.toml` (SIGNOFF PASS) and `make mismatch`, in 16 minutes 2 seconds on 8 cores (section "Continuous integration"). The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
@@ -32,16 +32,16 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 457c
 | wakeup | wakeup.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp |
 | wakeup_1us | wakeup_fast.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp (stretch) |
 | bias_startup | bias_startup.settle_us | <= 1 us | 0.29378 | 0.30922 | 0.28517 | met on the schematic |
-| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.45475 to 0.67429 | met on the extracted amp |
+| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.45585 to 0.67527 | met on the extracted amp |
 | active_power | conversion.active_mw | <= 1.6 mW | 1.4146 |  |  | met on the extracted amp |
 | amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9995 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
 | amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9974 to 2.0018 |  |  | met on the extracted amp |
-| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 77 to 97.86 | 78.2 to 99.8 | 75.61 to 97.69 | met on the extracted amp |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 77 to 97.86 | 78.2 to 99.8 | 75.61 to 97.68 | met on the extracted amp |
 | sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 65.28 to 80.67 | 66.98 to 82.04 | 62.99 to 79.07 | met on the schematic |
-| refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 63.6 to 86.27 | 65.35 to 90.79 | 60.47 to 82.46 | met on the schematic |
-| enob | model_enob.enob_bits | >= 7.3 bit | 7.945 | 7.9608 | 7.944 | met on the model, with block parameters from the extracted amp |
-| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.945 | 7.9608 | 7.944 | met on the model, with block parameters from the extracted amp (stretch) |
-| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.3017 | 1.045 | 1.6824 | met on the model against the transistors, with the extracted amp |
+| refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 69.29 to 79.15 | 71.79 to 86.56 | 65.63 to 75 | met on the schematic |
+| enob | model_enob.enob_bits | >= 7.3 bit | 7.9419 | 7.9576 | 7.9273 | met on the model, with block parameters from the extracted amp |
+| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.9419 | 7.9576 | 7.9273 | met on the model, with block parameters from the extracted amp (stretch) |
+| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.3156 | 1.3444 | 1.6584 | met on the model against the transistors, with the extracted amp |
 | logic_bench | logic_bench.failures | <= 0 | 0 |  |  | met on the RTL and model in Verilator |
 | logic_reset | logic_reset.unknown_outputs | <= 0 | 0 |  |  | met on the RTL in Icarus |
 | flow_violations | flow.route_violations | <= 0 | 0 |  |  | met on the stock OpenROAD flow |
@@ -61,21 +61,22 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 457c
 | sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.859 | 74.076 | 73.913 | met on the schematic |
 | sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.793 | 72.799 | 73.891 | met on the schematic |
 | amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.102 | 0.077 | -0.246 | met on the extracted amp |
-| refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.001 to 0.002 | 0 to 0.003 | 0.003 to 0.027 | met on the schematic |
+| refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.104 to 0.114 | 0.106 to 0.149 | 0.132 to 0.139 | met on the schematic |
+| refbuf_slew | refbuf_loop.slew_v_per_us | >= 15 V/us | 136.53 to 149.44 | 114.06 to 130.71 | 150.76 to 162.43 | met on the schematic |
 | amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.0825 | 0.016 | 0.0875 | met on the extracted amp |
 | amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -5.5341 to 5.7728 |  |  | unmet on the extracted amp |
 | comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.8801 to 7.31 |  |  | unmet on the schematic |
-| refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -3.224 to 3.4693 |  |  | unmet on the schematic |
-| refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -6.3584 to 6.7722 |  |  | unmet on the schematic |
+| refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -2.7041 to 2.0416 |  |  | unmet on the schematic |
+| refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -3.0005 to 3.4889 |  |  | unmet on the schematic |
 | sha_offset_mismatch | sha_offset.offset_mv | >= -3.9 and <= 3.9 mV | -0.090113 to 0.057692 |  |  | met on the schematic |
-| ladder_tap_lo_mismatch | refbuf_offset.tap_lo_error_mv | >= -2 and <= 2 mV | -1.0587 to 1.908 |  |  | met on the schematic |
-| ladder_tap_mid_mismatch | refbuf_offset.tap_mid_error_mv | >= -2 and <= 2 mV | -1.3 to 1.2865 |  |  | met on the schematic |
-| ladder_tap_hi_mismatch | refbuf_offset.tap_hi_error_mv | >= -2 and <= 2 mV | -1.5502 to 0.53928 |  |  | met on the schematic |
+| ladder_tap_lo_mismatch | refbuf_offset.tap_lo_error_mv | >= -2 and <= 2 mV | -1.0587 to 1.9079 |  |  | met on the schematic |
+| ladder_tap_mid_mismatch | refbuf_offset.tap_mid_error_mv | >= -2 and <= 2 mV | -1.3001 to 1.2865 |  |  | met on the schematic |
+| ladder_tap_hi_mismatch | refbuf_offset.tap_hi_error_mv | >= -2 and <= 2 mV | -1.5503 to 0.53922 |  |  | met on the schematic |
 
 | model parameter | tt | ss | ff |
 |---|---|---|---|
-| vxl | 1.00054 | 1.00045 | 1.00069 |
-| vxh | 1.99943 | 1.99947 | 1.99936 |
+| vxl | 1.00043 | 1.00036 | 1.00052 |
+| vxh | 1.99953 | 1.99954 | 1.9995 |
 | vcm | 1.49999 | 1.49996 | 1.50001 |
 | sha_gain | 0.999825 | 0.999839 | 0.999853 |
 | sha_offset | 1.13751e-05 | 9.65078e-05 | -9.51799e-05 |
@@ -100,20 +101,21 @@ The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clea
 
 ### Accuracy over mismatch
 
-`make mismatch` on the same run fitted a mean and a sigma to each block's 30 seeds at tt (comparator threshold 0.715 mV and 2.198 mV, VXL 0.123 mV and 1.116 mV, VXH 0.207 mV and 2.188 mV, G2A offset referred to the input 0.119 mV and 1.885 mV, G2A gain 1.9997 and 0.0011, S/H offset -0.016 mV and 0.025 mV, and the taps at 1.0 V, 1.5 V and 2.0 V 0.425 mV and 0.494 mV, -0.007 mV and 0.431 mV, -0.506 mV and 0.348 mV), drew 1,000 dies from them with independent normal draws from seed 20261224, and converted a ramp of 16 points a code through the real-number model on each die, untrimmed and without noise:
+`make mismatch` on the same run fitted a mean and a sigma to each block's 30 seeds at tt (comparator threshold 0.715 mV and 2.198 mV, VXL -0.331 mV and 0.791 mV, VXH 0.244 mV and 1.082 mV, G2A offset referred to the input 0.119 mV and 1.885 mV, G2A gain 1.9997 and 0.0011, S/H offset -0.016 mV and 0.025 mV, and the taps at 1.0 V, 1.5 V and 2.0 V 0.425 mV and 0.494 mV, -0.007 mV and 0.431 mV, -0.506 mV and 0.348 mV), drew 1,000 dies from them with independent normal draws from seed 20261224, and converted a ramp of 16 points a code through the real-number model on each die, untrimmed and without noise:
 
 | figure | mean - 3 sigma | mean + 3 sigma | worst die |
 |---|---|---|---|
-| offset | -0.905 LSB | +1.095 LSB | +0.970 LSB |
-| gain error | -2.088 LSB | +1.903 LSB | +1.998 LSB |
-| DNL | -1.316 LSB | +0.986 LSB | +1.191 LSB |
-| INL | -0.994 LSB | +1.153 LSB | +1.283 LSB |
+| offset | -0.774 LSB | +0.803 LSB | -0.968 LSB |
+| gain error | -1.168 LSB | +1.239 LSB | +1.248 LSB |
+| DNL | -1.284 LSB | +0.955 LSB | +1.126 LSB |
+| INL | -0.937 LSB | +1.128 LSB | +1.249 LSB |
 
-The table comes from `make mismatch` in the `.ci/run` of commit 22ca117 on a clean clone, whose sign-off run printed the same `values.csv` as that of 457c41f; from 22ca117 on, each die's DNL and INL come from `measure.linearity` on the integer counts of its codes, so that of two codes with the same DNL the lower is the die's worst, where in the run of 457c41f rounding picked one (DNL -1.317 LSB to +0.994 LSB and INL -1.000 LSB to +1.152 LSB at 3 sigma there). 12 of the 1,000 dies (1.2%) miss a code. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma; the offset rows with mismatch in `signoff/pending` are still open. The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
+The table comes from `make mismatch` in that run. 12 of the 1,000 dies (1.2%) miss a code. The goal of a DNL within 0.5 LSB at the mean plus 3 sigma and no missing code is not reached. Against the run of 22ca117 (DNL -1.316 LSB to +0.986 LSB, INL -0.994 LSB to +1.153 LSB, gain error -2.088 LSB to +1.903 LSB at 3 sigma), only the two reference buffers and the decoupling of their taps changed. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma. A comparator with a sigma of 0.73 mV met its own rows but slowed the residue's recovery in the macro at ss, and was not kept (`doc/failures.rst`, "Comparator offset with mismatch"). The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
 
 Note these limits of the figures:
 - The control logic runs in d_cosim and draws no current in every macro bench, so `active_mw` counts the analog part and the level shifters only. `pd` runs the whole macro with the synthesised logic on the kit's cells behind its supply switch, and `pd_release` the logic, its supply switch and the level shifters alone, both at ff only.
-- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in this run.
+- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in this run, and the buffer offsets moved when the tap capacitors were added to the ladder, which comes first in `refbuf_offset`.
+- The residue's move from F3 to the next F0 in the whole macro at ss is larger than `amp_hold_step` shows, because the S/H kick in `amp_gain` is smaller than the macro's (`signoff/pending`, `macro_hold_step`).
 - `doc/crossings.rst` is from `make crossings` on commit 8cc2c41, before the S/H and the S7 dummies were changed, and is not regenerated here. The S/H and amplifier figures at the crossings after those changes come from single-bench runs, listed in `doc/failures.rst` ("S/H gain and hold error at the hot crossings", "Amplifier hold step at low supply when hot").
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
 
@@ -146,10 +148,11 @@ make test
 | d614d91 | 27 min 13 s | 10795 s | `pd` at ff, 1051 s | exit 1: both `signoff run` failed their lock check, because that commit has no copy of the two buffer limits files; every spec row was met except the four offset rows with mismatch in `signoff/pending` |
 | 457c41f | 16 min 35 s | 4223 s (39.1% of d614d91's) | `function` at tt, 268 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending`, `signoff run signoff/amp.toml` SIGNOFF PASS, 123 tests passed |
 | 22ca117 | 14 min 51 s | 3912 s (36.2% of d614d91's) | `function` at tt, 268 s | exit 0, as 457c41f, with the same `values.csv`; it changes only `make mismatch`'s DNL and INL code, the reasons of four own rows and the docs |
+| dccd5d7 | 16 min 2 s | 3665 s (33.9% of d614d91's) | `function` at tt, 305 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending` (39 of 43 spec items met, the new `refbuf_slew` among them), `signoff run signoff/amp.toml` SIGNOFF PASS, 125 tests passed |
 
-The runs of d614d91 and 457c41f were made on 2026-12-25, one after the other, on the same machine, and that of 22ca117 on it later the same day. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
+The runs of d614d91 and 457c41f were made on 2026-12-25, one after the other, on the same machine, and that of 22ca117 on it later the same day. The run of dccd5d7 was made on it later still, but the machine was not idle: two or three other single-threaded ngspice runs went on beside it for most of the run. GNU time counts only the processes of `.ci/run`, so its CPU time stands, but the seconds of each run in the table below are wall time and are inflated by the sharing (`function` took 305 s there against 268 s in the run of 457c41f), so the table and the budget comparison after it keep the run of 457c41f. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
 
-The table below gives each bench of `signoff/adc.toml` in those two runs: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
+The table below gives each bench of `signoff/adc.toml` in the runs of 457c41f and d614d91: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
 
 | bench | purpose | runs | seconds | longest run (s) | runs, earlier | seconds, earlier | longest run, earlier (s) |
 |---|---|---|---|---|---|---|---|
@@ -244,8 +247,8 @@ Each block is one SPICE subcircuit in `cells/`, sized from the gm/ID and delay t
 | `sha` | folded-cascode OTA with an NMOS input pair at VCM, Cs = 1 pF, transmission gates S1 (top plate) with a dummy of each half, S2i (VIN), S2r (RES) and S3 (hold) |
 | `amp` | folded-cascode OTA with gain-boosted cascodes, 2C/C from three 0.5 pF cap_cmim units with dummies, reset S4 and top-plate switch S7 each with a dummy of each half on the summing node, far-plate switches S5h, S5l and S6; drawn |
 | `comp` | cascoded preamplifier with a decoupled cascode bias, regenerative latch and an SR latch that holds d |
-| `ladder` | four rppd segments from REFL to REFH with power-down switches at both ends, VCM decoupled by cap_cmim |
-| `refbuf_lo`, `refbuf_hi` | two-stage Miller unity followers with PMOS (1.0 V) and NMOS (2.0 V) input pairs |
+| `ladder` | four rppd segments from REFL to REFH with power-down switches at both ends, VCM and both buffer taps decoupled by cap_cmim |
+| `refbuf_lo`, `refbuf_hi` | two-stage Miller unity followers with PMOS (1.0 V) and NMOS (2.0 V) input pairs and degenerated mirrors; `refbuf_loop` also prints the far plate's slope after a 1.5 V step (`refbuf_slew`) |
 | `bias` | NMOS beta multiplier with an rppd resistor, start-up and power-down switches, five 5 uA outputs |
 | `lvlup`, `lvldn` | DVDD-to-AVDD shifter with both polarities, and the AVDD-to-DVDD shifter for d |
 
