@@ -154,7 +154,7 @@ The new remedy enlarges both and leaves the VCM tap alone. The charge that the I
 3. The latch tail narrowed to 1u/8u, so that the latch starts over a few nanoseconds, cross-coupled devices of 3.6 um2, 0.5 pF on vcas, and the filtered reference of the plan, 20 kOhm of rppd from INN to the INN gates with 1 pF of cap_cmim on that node. The sigma was 0.71 mV, the kickback 0.25, 0.21 and 0.30 mV and the decision 5.8 ns to 7.6 ns, but the hold error was 2.58, 2.02 and 2.95 mV. In a copy of the ``sha_loop`` deck with both 2 V steps of B in its first two periods, VCM stood 1.85 mV off at the sample at tt after the step down (0.13 mV without the filter), and the filtered node stood 1.18 mV off VCM. The filter cannot hold the charge back, because the charge still comes through the tap, and the added capacitor slows the tap's recovery towards the time constant of 20 kOhm with both capacitors.
 4. The same without the filter. The sigma was 0.73 mV (-2.05 mV to +2.34 mV), the kickback 0.25, 0.21 and 0.30 mV, the decision 5.8 ns to 7.6 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV, but ``conversion`` at tt stopped at 25.26 us with "timestep too small". When P_LATCH rose, the channel that formed in the 1u/8u latch tail drew its charge from lat_tail, which rose to 4.7 V, above AVDD, and the trapezoidal steps of the macro deck failed there.
 5. A latch tail of 0.5u/4u, with the same W/L and a quarter of the gate. The sigma was 0.73 mV, -2.05 mV to +2.34 mV at 3 sigma with a mean of +0.15 mV. The kickback was 0.23, 0.20 and 0.27 mV, the decision 5.3 ns to 7.0 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV. ``conversion`` at tt read an error of -0.5 LSB to 0 LSB and an active power of 1.436 mW. In the whole macro at ss, however, the G2A could not deliver the pair's gate charge to B between R0 and F0. The pair is on at a 2.5 V residue and off at 0.5 V, so each large step of B moves its channel charge on top of the Cs kick. A copy of the ``conversion`` deck that also records RES, VSH and B (``signoff sim signoff/adc.toml conversion --corner ss``, ladder of 10 kOhm segments) put RES at F0 between 4.81 mV below and 1.20 mV above its value at F3 with the first G2A, and the held sample up to 6.6 mV off, against -0.23 mV to +0.44 mV with the first comparator.
-6. Two checks of the same kind, with the larger G2A of "Amplifier offset with mismatch": 10 kOhm and 20 kOhm of rppd in series with the INP gates read -9.18 mV and -11.69 mV at F0, because they delay the gate charge without reducing it, and the pair at twice its first area (four 11u/2u fingers a side, the rest as in attempt 5) read -2.41 mV.
+6. Three checks of the same kind, each with the larger G2A of "Amplifier offset with mismatch": with 10 kOhm and 20 kOhm of rppd in series with the INP gates, RES at F0 stood as much as 9.18 mV and 11.69 mV below its value at F3, because the resistor delays the gate charge without reducing it, and with the pair at twice its first area (four 11u/2u fingers a side, the rest as in attempt 5) as much as 2.41 mV below.
 
 The comparator therefore returned to its first design, and ``comp_offset_mismatch`` stays unmet. Attempt 5 met the row on its own benches, with a sigma within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for, and its latch, which starts slowly, kicked VCM only about 0.7 ns after S1 had opened. It needs a G2A that delivers the extra charge before F0 at ss: in the same check, a G2A with 84 uA of tail and about 72 uA in each source recovered the residue within 0.24 mV (attempt 3 of "Amplifier offset with mismatch"), at 1.58 mW of active power against the 1.6 mW limit.
 
