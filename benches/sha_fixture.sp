@@ -9,8 +9,8 @@
 .nodeset v(ib_sha)=0.7 v(ib_comp)=0.7 v(xdut.vbp)={vdd-0.74} v(xdut.vcp)={vdd-1.07} v(xdut.vcn)=0.96 v(xdut.mirror)=0.67
 + v(xdut.tail)=0.65 v(xdut.fold1)={vdd-0.2} v(xdut.fold2)={vdd-0.25} v(xdut.sink1)=0.23 v(xdut.sink2)=0.23
 + v(out)=1.5 v(xdut.t)=1.5
-.nodeset v(xcomp.vcas)={vdd-1.28} v(xcomp.tail)=0.62 v(xcomp.casn)=1.6 v(xcomp.casp)=0.81 v(xcomp.pren)={vdd}
-+ v(xcomp.prep)={vdd-1.45} v(xcomp.r1)={vdd} v(xcomp.r2)={vdd-0.57}
+.nodeset v(xcomp.vcas)={vdd-1.28} v(xcomp.tail)=0.67 v(xcomp.casn)=1.26 v(xcomp.casp)=1.06 v(xcomp.pren)={vdd}
++ v(xcomp.prep)={vdd-1.5} v(xcomp.r1)={vdd} v(xcomp.r2)={vdd-0.75} v(xcomp.q)=0 v(xcomp.q_b)={vdd}
 
 * supplies and bias
 vavdd avdd 0 {vdd}

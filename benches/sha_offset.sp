@@ -9,8 +9,8 @@
 .nodeset v(ib_sha)=0.7 v(ib_comp)=0.7 v(xdut.vbp)={vdd-0.74} v(xdut.vcp)={vdd-1.07} v(xdut.vcn)=0.96 v(xdut.mirror)=0.67
 + v(xdut.tail)=0.65 v(xdut.fold1)={vdd-0.2} v(xdut.fold2)={vdd-0.25} v(xdut.sink1)=0.23 v(xdut.sink2)=0.23
 + v(out)=1.5 v(xdut.t)=1.5
-.nodeset v(xcomp.vcas)={vdd-1.28} v(xcomp.tail)=0.66 v(xcomp.casn)=1.15 v(xcomp.casp)=1.15 v(xcomp.pren)={vdd-0.73}
-+ v(xcomp.prep)={vdd-0.73} v(xcomp.r1)={vdd-0.36} v(xcomp.r2)={vdd-0.36}
+.nodeset v(xcomp.vcas)={vdd-1.28} v(xcomp.tail)=0.70 v(xcomp.casn)=1.13 v(xcomp.casp)=1.13 v(xcomp.pren)={vdd-0.78}
++ v(xcomp.prep)={vdd-0.78} v(xcomp.r1)={vdd-0.39} v(xcomp.r2)={vdd-0.39} v(xcomp.q)=0 v(xcomp.q_b)={vdd}
 
 * supplies and bias
 vavdd avdd 0 {vdd}

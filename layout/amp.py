@@ -16,6 +16,8 @@ from rows import Mos, Row, Segment, Spines, draw_tracks, TRACK_WIDTH
 
 ROOT = Path(__file__).resolve().parent.parent
 MAX_FINGER = 5.0
+FINGER_PER_LENGTH = 4.0
+PAIR_UNITS = 10
 CAP_PITCH = 22.0
 GUARD = 1.4
 X0 = 8.0
@@ -52,7 +54,9 @@ class Amp:
         device = self.devices[name]
         kind = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[device.model]
         width = width if width is not None else device.um("w")
-        count = count or fingers(width)
+
+        # let long gates take wider fingers, so that the source and sink rows stay inside the array's width
+        count = count or fingers(width, max(MAX_FINGER, FINGER_PER_LENGTH * device.um("l")))
         params = {"w": um(width), "l": um(device.um("l")), "ng": str(count)}
         cell = pcells.load(kind, params, self.cache)
         drain, gate, source, _bulk = nets or device.nets
@@ -65,7 +69,7 @@ class Amp:
 
     def dummy(self, model_of, units=1):
         device = self.devices[model_of]
-        return [self.mos(model_of, nets=("VSS", "VSS", "VSS", "VSS"), width=device.um("w") / 5, count=1)
+        return [self.mos(model_of, nets=("VSS", "VSS", "VSS", "VSS"), width=device.um("w") / PAIR_UNITS, count=1)
                 for _ in range(units)]
 
     def caps(self):
@@ -76,8 +80,10 @@ class Amp:
 
     def rows(self):
         m = self.mos
-        first = self.split("xm1", 5)
-        second = self.split("xm2", 5, swap=True)
+
+        # keep each pair finger within the latch-up reach of the tap strip below it
+        first = self.split("xm1", PAIR_UNITS)
+        second = self.split("xm2", PAIR_UNITS, swap=True)
         pair = [unit for couple in zip(first, second) for unit in couple]
         self.pair = pair
         rows = {}
@@ -91,8 +97,10 @@ class Amp:
             Segment("p", [m("xs4p"), m("xs4dp"), m("xs7p", swap=True), m("xs7dp")], "AVDD")],
             flip=True, d_order=["RES", "AVDD", "x", "VSS", "top"], links=[("RES", [("xs4n", 1), ("xs4p", 0)])],
             shields=["xs4n", "xs4p", "xs7n", "xs7p"])
+
+        # put the tail east of the pair, because the row is centred on the x trunk and would overrun the west ring
         rows["input"] = Row("input", [
-            Segment("n", [m("xmt")] + self.dummy("xm1") + pair + self.dummy("xm1"), "VSS")],
+            Segment("n", self.dummy("xm1") + pair + self.dummy("xm1") + [m("xmt")], "VSS")],
             d_order=["VSS", "tail", "f1", "f2"], g_order=["VCM", "IBIAS", "x", "VSS"],
             gaps={first[0].name: 3.0})
         rows["sink"] = Row("sink", [
