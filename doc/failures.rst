@@ -76,10 +76,23 @@ The fold sources and sinks carry twice and 1.2 times the input pair's transcondu
 Offset storage that switches the RES plate onto VCM in reset is ruled out, because it dumps up to 0.5 pC into the VCM tap in every bit. The remedy that followed lowers the gm/ID of the fold sources and sinks and gives the input pair the area that its own threshold mismatch needs. A DC sensitivity run of the amplifier in reset, with the threshold, length, width and mobility of one device at a time moved by one sigma of the kit's mismatch model, predicts a sigma of 2.14 mV for the old sizes. Of its variance, 45% came from the sources (28% from the 3 nm length mismatch of their 0.6 um gates alone, which more width does not reduce), 30% from the sinks, 22% from the pair and 3% from the boosters. The sources went to 144u/3u at gm/ID 6, with their mirror copies at 12u/3u, and a 1.2u/1u bias diode puts about 0.3 V across them. The sink bias diode went to 1.5u/2.4u. Each attempt below was judged on the schematic with a 30-seed run of ``amp_offset`` at tt, with ``amp_gain`` (``--samples 0``) and ``amp_loop`` at tt, ss and ff, and with ``amp_offset`` without mismatch at ss and ff:
 
 1. Input pair 200u/2u at gm/ID 18 and sinks 80u/3u at gm/ID 9. The sigma fell to 0.465 mV (-1.38 mV to +1.42 mV at 3 sigma), the offset without mismatch was +0.04, -0.04 and +0.12 mV at tt, ss and ff, and the worst gain was 1.99944 at ss. The phase margin in reset fell to 61.5 degrees at tt and 57.2 degrees at ff against 60. The 1.4 pF of sink gate on the mirror node n1 put a pole near the crossover, and the larger pair raised the crossover. In an injection deck of the amplifier alone at ff, the old sinks brought the reset margin back to 67.6 degrees and the old pair to 75.8 degrees.
-2. Input pair 160u/2u at gm/ID 17, sinks 50u/2.5u at gm/ID 8, and the booster mirror xbn3 and xbn4 at 5.2u/2u. The sigma was 0.554 mV (-1.65 mV to +1.67 mV at 3 sigma), the offset without mismatch +0.02, -0.07 and +0.08 mV, the worst gain 1.99946 at ss, and the smallest phase margin 67.0, 68.5 and 63.1 degrees at tt, ss and ff. The larger pair moved the charge that S4 and S7 leave on the summing node, and their dummies were re-centred on the extraction (see "Summing-node charge of the larger input pair"). On the extracted amplifier, ``amp_offset`` over 30 seeds at tt then read a sigma of 0.483 mV and -1.43 mV to +1.48 mV at 3 sigma, and every amplifier row and ``signoff run signoff/amp.toml`` passed. In the whole macro, however, the residue recovered too slowly from the Cs kick at ss. A copy of the ``conversion`` deck that also records RES, VSH and B (``signoff sim signoff/adc.toml conversion --corner ss``, with the larger comparator of "Comparator offset with mismatch" and a ladder of 10 kOhm segments) put RES at F0 between 5.59 mV below and 0.77 mV above its value at F3 over bits 2 to 7 of three conversions, and the held sample up to 9.8 mV off, against -0.23 mV to +0.44 mV for the first amplifier and comparator on the 20 kOhm ladder. After the kick the larger amplifier slewed at about 13.7 V/us against 15 V/us and settled with about 17 ns against 8 ns, because the larger sources and pair load the fold nodes. ``amp_gain`` did not see it, because its own S/H kick is smaller than the macro's.
-3. A faster amplifier for the same check: 84 uA of tail, sources of 172.8u/3u carrying about 72 uA, a 130u/1.5u pair, 40u/2u sinks and S4 at 3u and 6u. In the same macro check at ss, RES at F0 was within -0.24 mV to +0.24 mV of its value at F3 and the held sample within -0.88 mV to +0.39 mV, but the active power rose to 1.58 mW at tt against 1.6 mW, and ``amp_offset`` over 30 seeds at tt on the schematic read -2.11 mV to +1.55 mV at 3 sigma, with -0.30 mV of offset without mismatch. It was not drawn.
+2. Input pair 160u/2u at gm/ID 17, sinks 50u/2.5u at gm/ID 8, and the booster mirror xbn3 and xbn4 at 5.2u/2u. The sigma was 0.554 mV (-1.65 mV to +1.67 mV at 3 sigma), the offset without mismatch +0.02, -0.07 and +0.08 mV, the worst gain 1.99946 at ss, and the smallest phase margin 67.0, 68.5 and 63.1 degrees at tt, ss and ff. These sizes were drawn.
 
-The amplifier therefore returned to the sizes of commit f9ac6ce, and ``amp_offset_mismatch`` stays unmet. The third attempt shows the direction: the fold needs more current to deliver the kick within R0 to F0 at ss with large devices, and the power that it needs must come from elsewhere in the macro.
+The larger pair moved the charge that S4 and S7 leave on the summing node, and their dummies were re-centred on the extraction (see "Summing-node charge of the larger input pair"). On the extracted amplifier, ``amp_offset`` over 30 seeds at tt then reads a sigma of 0.483 mV and -1.43 mV to +1.48 mV at 3 sigma, which meets the row.
+
+In the whole macro, however, the 160u/2u design recovered from the Cs kick too slowly at ss. A copy of the conversion deck that also writes RES, VSH, VCM and B (a ``wrdata`` line of those nodes) was scored over bits 2 to 7 of its three conversions with the drawn amplifier. RES at F0 moved -5.59 mV to +0.77 mV from RES at F3 of the bit before, and the held sample stood -9.83 mV to +0.67 mV from it, against -0.86 mV to +0.36 mV and -1.27 mV to +0.37 mV at tt. With the amplifier, comparator and ladder of commit f9ac6ce the same copy reads -0.23 mV to +0.44 mV and -0.92 mV to +1.15 mV at ss, and -0.09 mV to +0.27 mV and -0.34 mV to +0.65 mV at tt. The move from F3 to the next F0 has a budget of 0.3 mV (``amp_hold_step``), which ``amp_gain`` still met because its own S/H kick is smaller.
+
+Most of the slowdown came from the comparator. The drawn amplifier of f9ac6ce in the present macro read -4.81 mV to +1.20 mV and -6.55 mV to +2.00 mV at ss, and the 160u/2u amplifier with the comparator of f9ac6ce read -1.23 mV to +0.58 mV and -0.76 mV to +0.35 mV. S2r joins B to RES from R0 to F0, and the B side of the 176 um2 comparator pair is then in triode with its whole channel on B, about 0.7 pF while B ramps (8 uA at 11.5 V/us in a one-bit copy of the macro at ss). The hold loop must therefore settle a heavier load than before, and the gate of the 320 um2 pair had lowered its feedback factor.
+
+Raising the tail alone costs no supply current, because the tail current comes out of the fold sources. In the one-bit copy, however, a tail as large as the source current (81u/1u with 144u/3u sources) emptied the fold node of the conducting side during the slew, and RES overshot by about 50 mV while the PMOS cascode booster recovered from the rail. The sources therefore went up by a fifth to 172.8u/3u and the tail to 84u/1u, which gives 72 uA against 83 uA at tt. A smaller pair raises the feedback factor in hold, and shorter sinks keep the n1 mirror pole clear of the faster crossover. Each attempt below was judged first with the copy of the conversion deck at ss and tt on the extraction, and then with 30-seed runs of ``amp_offset`` at tt on the schematic and on the extraction and with ``amp_loop`` at tt, ss and ff:
+
+3. Input pair 140u/1.5u, sinks 44u/2.2u, and S4 widened to 3u/6u with its dummies at the same share, for reset phase margin at ff. The copy read -0.18 mV to +0.07 mV and -0.32 mV to +0.41 mV at tt, but at ss it stopped with "timestep too small" on refh at 7.40 us, on the reset edge of a bit. S4 keeps its width.
+4. Input pair 130u/1.5u and sinks 40u/2u. The copy read -0.10 mV to +0.19 mV and -0.24 mV to +0.50 mV at tt, and -0.24 mV to +0.24 mV and -0.88 mV to +0.39 mV at ss. Over 30 seeds the offset had a sigma of 0.609 mV on the schematic, where the dummies were not yet re-centred (-2.11 mV to +1.55 mV at 3 sigma), and 0.440 mV on the extraction (-1.37 mV to +1.27 mV). The smallest phase margin was 62.5 degrees in reset at ff, but 59.5 degrees in reset at the crossing ff_hot_low (``signoff sim crossings/crossings.toml amp_loop``), where the 160u/2u design had 63.9 degrees.
+5. Input pair 120u/1.5u with the sinks of the fourth attempt. The copy reads +0.00 mV to +0.30 mV and -0.13 mV to +0.62 mV at tt, -0.23 mV to +0.30 mV and -0.86 mV to +0.45 mV at ss, and +0.09 mV to +0.41 mV and -0.07 mV to +0.66 mV at ff. Over 30 seeds the offset has a sigma of 0.630 mV on the schematic (-2.18 mV to +1.60 mV) and 0.502 mV on the extraction, with a mean of -0.113 mV and -1.62 mV to +1.39 mV at 3 sigma, which meets the row. The smallest phase margin is 63.1 degrees in reset at ff, and 61.0 degrees at ff_hot_low. These sizes are kept.
+
+The smaller pair moved the S7 hold step down by about 0.15 mV. With the S7 NMOS dummy at 0.66u the fourth attempt read -0.21 mV to +0.02 mV at tt, -0.15 mV to +0.05 mV at ss and -0.29 mV to +0.02 mV at ff, and at 0.65u the worst step was -0.21 mV at ff. At 0.64u the kept sizes read -0.09 mV to +0.13 mV at tt, -0.08 mV to +0.12 mV at ss and -0.14 mV to +0.17 mV at ff. The S4 dummies keep their widths, because the offset without mismatch reads -0.05, -0.005 and -0.13 mV at tt, ss and ff. The worst gain is 1.99936 at ss, and 1.99524 over 30 seeds. The amplifier draws about 27 uA more from AVDD, and the conversion deck reads 1.582 mW at tt against 1.493 mW. At ff_hot_low the hold step reads +0.40 mV against the 0.3 mV of ``amp_hold_step``, where the 160u/2u design read +0.44 mV, so the crossing is still open.
+
+Before the comparator was found to cause most of the slowdown, commit dccd5d7 had returned the comparator, the G2A and the ladder to their first sizes, and its ``.ci/run`` left both offset rows unmet. Commit c965093 takes back the larger comparator of "Comparator offset with mismatch" and the ladder of "VCM at the sample after the larger input pairs" with the fifth attempt above.
 
 Amplifier phase margin in hold without Cs
 -----------------------------------------
@@ -156,7 +169,7 @@ The new remedy enlarges both and leaves the VCM tap alone. The charge that the I
 5. A latch tail of 0.5u/4u, with the same W/L and a quarter of the gate. The sigma was 0.73 mV, -2.05 mV to +2.34 mV at 3 sigma with a mean of +0.15 mV. The kickback was 0.23, 0.20 and 0.27 mV, the decision 5.3 ns to 7.0 ns, the offset without mismatch within 0.012 mV and the hold error 0.51, 0.48 and 0.48 mV. ``conversion`` at tt read an error of -0.5 LSB to 0 LSB and an active power of 1.436 mW. In the whole macro at ss, however, the G2A could not deliver the pair's gate charge to B between R0 and F0. The pair is on at a 2.5 V residue and off at 0.5 V, so each large step of B moves its channel charge on top of the Cs kick. A copy of the ``conversion`` deck that also records RES, VSH and B (``signoff sim signoff/adc.toml conversion --corner ss``, ladder of 10 kOhm segments) put RES at F0 between 4.81 mV below and 1.20 mV above its value at F3 with the first G2A, and the held sample up to 6.6 mV off, against -0.23 mV to +0.44 mV with the first comparator.
 6. Three checks of the same kind, each with the larger G2A of "Amplifier offset with mismatch": with 10 kOhm and 20 kOhm of rppd in series with the INP gates, RES at F0 stood as much as 9.18 mV and 11.69 mV below its value at F3, because the resistor delays the gate charge without reducing it, and with the pair at twice its first area (four 11u/2u fingers a side, the rest as in attempt 5) as much as 2.41 mV below.
 
-The comparator therefore returned to its first design, and ``comp_offset_mismatch`` stays unmet. Attempt 5 met the row on its own benches, with a sigma within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for, and its latch, which starts slowly, kicked VCM only about 0.7 ns after S1 had opened. It needs a G2A that delivers the extra charge before F0 at ss: in the same check, a G2A with 84 uA of tail and about 72 uA in each source recovered the residue within 0.24 mV (attempt 3 of "Amplifier offset with mismatch"), at 1.58 mW of active power against the 1.6 mW limit.
+Attempt 5 is kept, with a G2A whose faster hold loop delivers the extra charge by F0 at ss (attempt 5 of "Amplifier offset with mismatch", where the copy of the deck reads RES at F0 within -0.23 mV to +0.30 mV of its value at F3 at ss). Commit dccd5d7 had returned the comparator to its first design before the G2A was mended. The row is met, and the sigma is within the 0.8 mV that a DNL within 0.5 LSB at 3 sigma asks for. The S/H hold error of ``sha_loop`` rose from 0.33 mV to 0.51 mV at tt, because the pair still draws 30 fC to 57 fC from VCM at each 2 V step of B over the three corners. The comparator draws about 20 uA from AVDD at tt and 28 uA at ff. Its latch starts slowly, so in the S/H fixture its kick reaches VCM about 0.7 ns after S1 has opened and is spread over the next 10 ns, and the latch line needs no delay of its own.
 
 Comparator offset read from a ramp
 ----------------------------------
@@ -348,7 +361,7 @@ The 160u/2u input pair (see "Amplifier offset with mismatch") puts about 0.7 pF 
 Input row of the larger pair
 ----------------------------
 
-Drawn as five one-finger units a side, the 160u/2u pair had 32 um fingers, whose far ends lay more than 20 um from the tap strip below them, and ``make rules`` found 12 LU.b violations. Ten units a side bring each finger to 16 um. The longer row is centred on the x trunk, so it then pushed the tail past the west ring, which broke DRC there and shorted IBIAS to the substrate in LVS. The tail now sits east of the pair. Devices with long gates take fingers up to four times their length, which keeps the source row (144u/3u sources) at 100 um, inside the width of the capacitor array.
+Drawn as five one-finger units a side, the 160u/2u pair had 32 um fingers, whose far ends lay more than 20 um from the tap strip below them, and ``make rules`` found 12 LU.b violations. Ten units a side bring each finger to 16 um. The longer row is centred on the x trunk, so it then pushed the tail past the west ring, which broke DRC there and shorted IBIAS to the substrate in LVS. The tail now sits east of the pair. Devices with long gates take fingers up to four times their length, which keeps the source row inside the width of the capacitor array (120 um with 172.8u/3u sources).
 
 Amplifier loop bench stopped at ss
 ----------------------------------
@@ -358,4 +371,4 @@ With the new amplifier sizes, ``amp_loop`` on the extraction at ss stopped its a
 VCM at the sample after the larger input pairs
 ----------------------------------------------
 
-With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halved the tap's resistance and its time constant, and VCM was within -0.31 mV to +0.38 mV at F0 at tt. The segments kept the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps matched as before, and the power-down switches were twice as wide, so that the switch resistance kept its share of the string. The two end segments were 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff read 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before. The comparator and the G2A later returned to their first pairs ("Comparator offset with mismatch", "Amplifier offset with mismatch"), and with them the ladder returned to its 20 kOhm segments, which keep VCM within -0.19 mV to +0.19 mV at F0 at tt with the first pairs.
+With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halved the tap's resistance and its time constant, and VCM was within -0.31 mV to +0.38 mV at F0 at tt. The segments kept the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps matched as before, and the power-down switches were twice as wide, so that the switch resistance kept its share of the string. The two end segments were 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff read 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before. The comparator and the G2A then returned to their first pairs for one commit ("Comparator offset with mismatch", "Amplifier offset with mismatch"), and with them the ladder returned to its 20 kOhm segments for commit dccd5d7. Commit c965093 takes the larger comparator and the 10 kOhm segments back, with the G2A of attempt 5 there.
