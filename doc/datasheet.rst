@@ -151,28 +151,28 @@ The control logic is synthesisable SystemVerilog in ``rtl/``. ``adc_ctrl`` is th
 Figures
 -------
 
-Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit dccd5d7 on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 39 of 43 spec items met, the four unmet items being the offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
+Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit ac70c6f on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 41 of 43 spec items met, the two unmet items being the buffer offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
 
 The converter, ``signoff run signoff/adc.toml``:
 
 .. csv-table::
    :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
 
-   "conversion", "conversion.error_lsb", ">= -1 and <= 1 LSB", "-0.5 to 0", "-0.5 to 0", "-0.5 to 0", "met on the extracted amp"
+   "conversion", "conversion.error_lsb", ">= -1 and <= 1 LSB", "-0.5 to 0", "-0.5 to 0", "0 to 0.5", "met on the extracted amp"
    "function_tt", "function.error_lsb", ">= -1 and <= 1 LSB", "-0.4269 to 0.4269", "", "", "met on the extracted amp"
    "wakeup", "wakeup.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp"
    "wakeup_1us", "wakeup_fast.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp (stretch)"
    "bias_startup", "bias_startup.settle_us", "<= 1 us", "0.29378", "0.30922", "0.28517", "met on the schematic"
-   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45585 to 0.67527", "met on the extracted amp"
-   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.4146", "", "", "met on the extracted amp"
-   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9995", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
-   "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9974 to 2.0018", "", "", "met on the extracted amp"
-   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "77 to 97.86", "78.2 to 99.8", "75.61 to 97.68", "met on the extracted amp"
-   "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "65.28 to 80.67", "66.98 to 82.04", "62.99 to 79.07", "met on the schematic"
-   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "69.29 to 79.15", "71.79 to 86.56", "65.63 to 75", "met on the schematic"
-   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.9419", "7.9576", "7.9273", "met on the model, with block parameters from the extracted amp"
-   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.9419", "7.9576", "7.9273", "met on the model, with block parameters from the extracted amp (stretch)"
-   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.3156", "1.3444", "1.6584", "met on the model against the transistors, with the extracted amp"
+   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45953 to 0.67807", "met on the extracted amp"
+   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.5819", "", "", "met on the extracted amp"
+   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9996", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
+   "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9952 to 2.0016", "", "", "met on the extracted amp"
+   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "64.84 to 92.87", "66.3 to 95.75", "63.07 to 91.32", "met on the extracted amp"
+   "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "68.52 to 79.81", "69.57 to 80.85", "66.37 to 78.46", "met on the schematic"
+   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "68.64 to 78.53", "71.31 to 85.99", "64.89 to 74.32", "met on the schematic"
+   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.9217", "7.9561", "7.9227", "met on the model, with block parameters from the extracted amp"
+   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.9217", "7.9561", "7.9227", "met on the model, with block parameters from the extracted amp (stretch)"
+   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.437", "1.2014", "1.7344", "met on the model against the transistors, with the extracted amp"
    "logic_bench", "logic_bench.failures", "<= 0", "0", "", "", "met on the RTL and model in Verilator"
    "logic_reset", "logic_reset.unknown_outputs", "<= 0", "0", "", "", "met on the RTL in Icarus"
    "flow_violations", "flow.route_violations", "<= 0", "0", "", "", "met on the stock OpenROAD flow"
@@ -183,55 +183,55 @@ The converter, ``signoff run signoff/adc.toml``:
    "pd_release_ready", "pd_release.ready_us", ">= 1.5 and <= 1.8 us", "", "", "1.5759", "met on the schematic"
    "pd_release_idle", "pd_release.idle_lines_wrong", ">= 0 and <= 0", "", "", "0", "met on the schematic"
    "logic_switch_drop", "pd_release.switch_drop_mv", "<= 100 mV", "", "", "81.352", "met on the schematic"
-   "comp_decision", "comp_check.decision_ns", "<= 20 ns", "0.7241 to 0.82909", "0.7573 to 0.87411", "0.7392 to 0.83975", "met on the schematic"
-   "comp_offset", "comp_check.offset_mv", ">= -1 and <= 1 mV", "-0.01161", "-0.011611", "-0.011587", "met on the schematic"
-   "comp_kickback", "comp_check.kickback_mv", "<= 0.5 mV", "0.136", "0.103", "0.174", "met on the schematic"
+   "comp_decision", "comp_check.decision_ns", "<= 20 ns", "5.8225 to 5.9502", "5.2516 to 5.361", "6.8273 to 6.9682", "met on the schematic"
+   "comp_offset", "comp_check.offset_mv", ">= -1 and <= 1 mV", "0.011993", "0.01199", "0.012016", "met on the schematic"
+   "comp_kickback", "comp_check.kickback_mv", "<= 0.5 mV", "0.229", "0.201", "0.27", "met on the schematic"
    "lvlup_delay", "shifters.lvlup_delay_ns", "<= 15 ns", "2.1252", "2.5488", "1.8859", "met on the schematic"
    "lvldn_delay", "shifters.lvldn_delay_ns", "<= 10 ns", "1.1172", "1.4246", "0.97846", "met on the schematic"
-   "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.3318", "0.3388", "0.33", "met on the schematic"
-   "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.859", "74.076", "73.913", "met on the schematic"
-   "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "72.793", "72.799", "73.891", "met on the schematic"
-   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "-0.102", "0.077", "-0.246", "met on the extracted amp"
-   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.104 to 0.114", "0.106 to 0.149", "0.132 to 0.139", "met on the schematic"
-   "refbuf_slew", "refbuf_loop.slew_v_per_us", ">= 15 V/us", "136.53 to 149.44", "114.06 to 130.71", "150.76 to 162.43", "met on the schematic"
-   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "0.0825", "0.016", "0.0875", "met on the extracted amp"
-   "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-5.5341 to 5.7728", "", "", "unmet on the extracted amp"
-   "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-5.8801 to 7.31", "", "", "unmet on the schematic"
-   "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-2.7041 to 2.0416", "", "", "unmet on the schematic"
+   "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.514", "0.479", "0.482", "met on the schematic"
+   "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.752", "74.003", "73.858", "met on the schematic"
+   "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "74.116", "72.933", "75.795", "met on the schematic"
+   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "0.13", "0.119", "0.173", "met on the extracted amp"
+   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.112 to 0.1174", "0.1151 to 0.16", "0.135 to 0.139", "met on the schematic"
+   "refbuf_slew", "refbuf_loop.slew_v_per_us", ">= 15 V/us", "136.77 to 149.59", "114.2 to 130.8", "151.06 to 162.67", "met on the schematic"
+   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "-0.046", "-0.0045", "-0.127", "met on the extracted amp"
+   "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-1.6186 to 1.3923", "", "", "met on the extracted amp"
+   "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-2.0492 to 2.3388", "", "", "met on the schematic"
+   "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-2.7041 to 2.0417", "", "", "unmet on the schematic"
    "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-3.0005 to 3.4889", "", "", "unmet on the schematic"
-   "sha_offset_mismatch", "sha_offset.offset_mv", ">= -3.9 and <= 3.9 mV", "-0.090113 to 0.057692", "", "", "met on the schematic"
-   "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.0587 to 1.9079", "", "", "met on the schematic"
-   "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.3001 to 1.2865", "", "", "met on the schematic"
-   "ladder_tap_hi_mismatch", "refbuf_offset.tap_hi_error_mv", ">= -2 and <= 2 mV", "-1.5503 to 0.53922", "", "", "met on the schematic"
+   "sha_offset_mismatch", "sha_offset.offset_mv", ">= -3.9 and <= 3.9 mV", "-0.011682 to 0.13913", "", "", "met on the schematic"
+   "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.4571 to 1.4284", "", "", "met on the schematic"
+   "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.2943 to 1.2986", "", "", "met on the schematic"
+   "ladder_tap_hi_mismatch", "refbuf_offset.tap_hi_error_mv", ">= -2 and <= 2 mV", "-1.0776 to 0.97453", "", "", "met on the schematic"
 
 The drawn amplifier on its own, ``signoff run signoff/amp.toml``:
 
 .. csv-table::
    :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
 
-   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9992 to 1.9995", "1.9991 to 1.9995", "1.9993 to 1.9995", "met on the extracted amp"
+   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9996", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
 
 The model's parameters, as ``model_enob`` measured them at each corner (levels, offsets and noise in volts, amp_tau in ns, amp_slew in V/ns, gains and kick_share as ratios; the noise figures are rms estimates from ``.noise`` runs):
 
 .. csv-table::
    :header: "model parameter", "tt", "ss", "ff"
 
-   "vxl", "1.00043", "1.00036", "1.00052"
-   "vxh", "1.99953", "1.99954", "1.9995"
+   "vxl", "0.999977", "0.999896", "1.00008"
+   "vxh", "1.99998", "2", "1.99994"
    "vcm", "1.49999", "1.49996", "1.50001"
-   "sha_gain", "0.999825", "0.999839", "0.999853"
-   "sha_offset", "1.13751e-05", "9.65078e-05", "-9.51799e-05"
-   "comp_offset", "-1.16101e-05", "-1.16111e-05", "-1.15866e-05"
-   "amp_gain", "1.99942", "1.99944", "1.99938"
-   "amp_offset", "0.000127858", "-1.25669e-05", "0.000155148"
-   "amp_tau", "16.2494", "20.1943", "16.5146"
-   "amp_slew", "0.0393041", "0.0271133", "0.054003"
-   "hold_step", "-1.745e-05", "3.64167e-05", "-0.000104633"
+   "sha_gain", "0.999736", "0.999965", "0.999726"
+   "sha_offset", "1.21092e-05", "0.000179071", "-8.24426e-05"
+   "comp_offset", "1.19927e-05", "1.19903e-05", "1.20163e-05"
+   "amp_gain", "1.99951", "1.99954", "1.99948"
+   "amp_offset", "-0.000110181", "-3.58022e-05", "-0.000265167"
+   "amp_tau", "31.617", "18.6301", "0"
+   "amp_slew", "0.049817", "0.0352168", "1"
+   "hold_step", "3.47833e-05", "6.63333e-05", "3.38167e-05"
    "kick_share", "0", "0", "0"
-   "sha_noise", "0.000252999", "0.000222561", "0.000291423"
-   "amp_reset_noise", "0.000537999", "0.000455718", "0.000645387"
-   "amp_noise", "0.000537999", "0.000455718", "0.000645387"
-   "comp_noise", "0.000194452", "0.000176037", "0.000216415"
+   "sha_noise", "0.000253077", "0.000222627", "0.000291517"
+   "amp_reset_noise", "0.000479514", "0.000408036", "0.000575187"
+   "amp_noise", "0.000479514", "0.000408036", "0.000575187"
+   "comp_noise", "0.000126165", "0.000114", "0.000139927"
    "seed", "1", "1", "1"
 
 Accuracy over mismatch
@@ -242,32 +242,32 @@ The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (`
 .. csv-table::
    :header: "block value", "row (bench figure)", "mean", "sigma"
 
-   "comparator threshold", "comp_offset_mismatch (comp_offset.offset_mv)", "+0.715 mV", "2.198 mV"
+   "comparator threshold", "comp_offset_mismatch (comp_offset.offset_mv)", "+0.145 mV", "0.731 mV"
    "VXL against its tap", "refbuf_lo_offset_mismatch (refbuf_offset.lo_offset_mv)", "-0.331 mV", "0.791 mV"
    "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.244 mV", "1.082 mV"
-   "tap at 1.0 V", "ladder_tap_lo_mismatch (refbuf_offset.tap_lo_error_mv)", "+0.425 mV", "0.494 mV"
-   "tap at 1.5 V (VCM)", "ladder_tap_mid_mismatch (refbuf_offset.tap_mid_error_mv)", "-0.007 mV", "0.431 mV"
-   "tap at 2.0 V", "ladder_tap_hi_mismatch (refbuf_offset.tap_hi_error_mv)", "-0.506 mV", "0.348 mV"
-   "G2A offset, referred to the input", "amp_offset_mismatch (amp_offset.offset_mv)", "+0.119 mV", "1.885 mV"
-   "G2A gain", "amp_gain_mismatch (amp_gain.gain)", "1.9997", "0.0011"
-   "S/H offset", "sha_offset_mismatch (sha_offset.offset_mv)", "-0.016 mV", "0.025 mV"
+   "tap at 1.0 V", "ladder_tap_lo_mismatch (refbuf_offset.tap_lo_error_mv)", "-0.014 mV", "0.481 mV"
+   "tap at 1.5 V (VCM)", "ladder_tap_mid_mismatch (refbuf_offset.tap_mid_error_mv)", "+0.002 mV", "0.432 mV"
+   "tap at 2.0 V", "ladder_tap_hi_mismatch (refbuf_offset.tap_hi_error_mv)", "-0.052 mV", "0.342 mV"
+   "G2A offset, referred to the input", "amp_offset_mismatch (amp_offset.offset_mv)", "-0.113 mV", "0.502 mV"
+   "G2A gain", "amp_gain_mismatch (amp_gain.gain)", "1.9994", "0.0014"
+   "S/H offset", "sha_offset_mismatch (sha_offset.offset_mv)", "+0.064 mV", "0.025 mV"
 
 .. csv-table::
    :header: "figure over 1,000 dies", "mean - 3 sigma", "mean + 3 sigma", "worst die"
 
-   "offset", "-0.774 LSB", "+0.803 LSB", "-0.968 LSB"
-   "gain error", "-1.168 LSB", "+1.239 LSB", "+1.248 LSB"
-   "DNL", "-1.284 LSB", "+0.955 LSB", "+1.126 LSB"
-   "INL", "-0.937 LSB", "+1.128 LSB", "+1.249 LSB"
+   "offset", "-0.823 LSB", "+0.417 LSB", "-0.780 LSB"
+   "gain error", "-0.801 LSB", "+1.650 LSB", "+1.623 LSB"
+   "DNL", "-0.637 LSB", "+0.218 LSB", "-0.627 LSB"
+   "INL", "-0.522 LSB", "+0.583 LSB", "+0.437 LSB"
 
-12 of the 1,000 dies (1.2%) miss a code. The aim of a DNL within 0.5 LSB at 3 sigma and no missing code is not reached. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, and its sigma is 2.2 mV. A comparator with a sigma of 0.73 mV met its own rows but slowed the residue's recovery in the whole macro at ss, so it was not kept (``doc/failures.rst``, "Comparator offset with mismatch"). The four offset rows with mismatch stand in ``signoff/pending``, those of the buffers at -2.70 mV to +2.04 mV (VXL) and -3.00 mV to +3.49 mV (VXH) at 3 sigma.
+No die of the 1,000 misses a code. The aim of a DNL within 0.5 LSB at 3 sigma is not reached: the lower bound is -0.637 LSB. The comparator sigma of 0.73 mV is within the 0.8 mV that the aim needs, but the G2A gain sigma of 0.07% is above 0.05%, and the buffer offset rows stand in ``signoff/pending`` at -2.70 mV to +2.04 mV (VXL) and -3.00 mV to +3.49 mV (VXH) at 3 sigma. The run of 22ca117, with the first comparator, G2A and buffers, gave DNL -1.316 LSB to +0.986 LSB with 12 dies missing a code.
 
-Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL +0.137 LSB and worst INL -0.165 LSB against the end-point line (at ss -0.116 LSB and -0.139 LSB, at ff -0.179 LSB and -0.176 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
+Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL -0.149 LSB and worst INL -0.165 LSB against the end-point line (at ss +0.168 LSB and -0.102 LSB, at ff +0.167 LSB and -0.158 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
 
 .. image:: transfer.png
    :alt: model transfer with DNL and INL at tt
 
-Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.57 dB, 7.942 bits (7.958 bits at ss, 7.927 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
+Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.45 dB, 7.922 bits (7.956 bits at ss, 7.923 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
 
 .. image:: spectrum.png
    :alt: spectrum of the ENOB record at tt

@@ -121,12 +121,12 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - high
      - The buffer remedy moved the input pair nearer weak inversion at a fixed GBW. The slew is I_tail/Cc = 2 GBW/(gm/ID), so a gm/ID of 15 in place of 6 cuts it by 2.5, and after a 1.5 V step the far plate misses VX at R2 by 6.7 mV at code 230 at ss.
      - The pair grows in area at about the present gm/ID, and I_tail/Cc stays at 15 V/us or more at ss.
-     - The input pairs grew at about their gm/ID (``refbuf_lo`` 48u/3u at gm/ID 8, ``refbuf_hi`` two 8u/8u units a side at gm/ID 6), with I_tail/Cc at 15.2 V/us and 15.5 V/us at ss with wcs capacitors, and TAPL and TAPH are decoupled by 1.95 pF each. In the ``.ci/run`` of dccd5d7, ``refbuf_loop`` printed the far-plate error at R2 after the worst 1.5 V step at 0.149 mV at most (``refbuf_settle``) and the far plate's slope at 114 V/us or more (``refbuf_slew``, at least 15 V/us) at tt, ss and ff, and ``conversion`` at ss converted the centre of code 230 to code 230 with the far plate within 0.054 mV of its VX at R2 in every bit. The slope includes the charge shared at the switch when it closes, so it reads well above I_tail/Cc. Both offset rows stay unmet (``signoff/pending``).
+     - The input pairs grew at about their gm/ID (``refbuf_lo`` 48u/3u at gm/ID 8, ``refbuf_hi`` two 8u/8u units a side at gm/ID 6), with I_tail/Cc at 15.2 V/us and 15.5 V/us at ss with wcs capacitors, and TAPL and TAPH are decoupled by 1.95 pF each. In the ``.ci/run`` of ac70c6f, ``refbuf_loop`` printed the far-plate error at R2 after the worst 1.5 V step at 0.16 mV at most (``refbuf_settle``) and the far plate's slope at 114 V/us or more (``refbuf_slew``, at least 15 V/us) at tt, ss and ff, and ``conversion`` at ss converted the centre of code 230 to code 230 with the far plate within 0.029 mV of its VX at R2 in every bit. The slope includes the charge shared at the switch when it closes, so it reads well above I_tail/Cc. Both offset rows stay unmet (``signoff/pending``).
    * - DR23
      - high
      - G2A offset storage with the RES plate at VCM during reset dumps up to 0.5 pC into the VCM tap in every bit, a step of hundreds of millivolts on its 1 pF of decoupling, which leaves about 0.5 mV referred to the input at R2.
      - That form of offset storage is dropped. The G2A offset is cut at its fold sources and sinks where the ss headroom allows, and no remedy switches charge onto the VCM tap.
-     - The G2A has no offset storage. ``conversion`` prints VCM, both ladder taps, both VX levels and the far plate 2 ns ahead of F0 and R2 of every bit at tt, ss and ff (``measure/taps.py``), with the spread of each level over the run. Those prints showed that the larger input pairs of the comparator and the G2A, which switch no charge, still drew enough from VCM to leave it 2.9 mV off at F0 at tt on the 20 kOhm ladder (``doc/failures.rst``, "VCM at the sample after the larger input pairs"). A ladder of 10 kOhm segments cured that, but the larger comparator pair also slowed the residue's recovery at ss, and both pairs and the ladder returned to their first sizes. In the ``.ci/run`` of dccd5d7, with the first pairs and the new tap capacitors, VCM read -0.73 mV to +0.64 mV from 1.5 V at F0 and -0.13 mV to +0.03 mV at R2 over tt, ss and ff, against -0.19 mV to +0.19 mV at F0 at tt without the tap capacitors, which slow the ladder's recovery. The S/H and the held residue both take VCM as their reference, so that move cancels in the held sample: against the residue at F3 it stands at -0.36 mV to +0.61 mV at tt, as before (``signoff/pending``, ``macro_hold_step``).
+     - The G2A has no offset storage. ``conversion`` prints VCM, both ladder taps, both VX levels and the far plate 2 ns ahead of F0 and R2 of every bit at tt, ss and ff (``measure/taps.py``), with the spread of each level over the run. Those prints showed that the larger input pairs of the comparator and the G2A, which switch no charge, still drew enough from VCM to leave it 2.9 mV off at F0 at tt on the 20 kOhm ladder (``doc/failures.rst``, "VCM at the sample after the larger input pairs"). A ladder of 10 kOhm segments cured that. In the ``.ci/run`` of ac70c6f, with both larger pairs, the 10 kOhm ladder and the tap capacitors of the buffers, VCM read -0.59 mV to +0.49 mV from 1.5 V at F0 and -0.07 mV to +0.01 mV at R2 over tt, ss and ff. The S/H and the held residue both take VCM as their reference, so the move at F0 largely cancels in the held sample. The G2A offset is cut at its fold sources and sinks (``amp_offset_mismatch`` met), with more fold current so that the residue recovers from the larger comparator's load by F0 (``doc/failures.rst``, "Amplifier offset with mismatch"; ``signoff/pending``, ``macro_hold_step``).
    * - DR24
      - high
      - The macro decks were budgeted in minutes of one machine, but d614d91 took 358 CPU-minutes and failed on a ``pd`` time-out on one 8-core machine and 182 CPU-minutes on another. The ``function`` run alone took about its whole allowance on the slower machine.

@@ -23,25 +23,25 @@ The converter uses a negative-gain residue loop. A flip-around sample-and-hold h
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit dccd5d7 on 2026-12-25, with an empty HOME, which ran `make test` (125 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 39 of 43 spec items met, the four unmet items being the offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught), `signoff run signoff/amp.toml` (SIGNOFF PASS) and `make mismatch`, in 16 minutes 2 seconds on 8 cores (section "Continuous integration"). The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
+The figures below come from one run of `.ci/run` on a clean clone of commit ac70c6f on 2026-12-25, with an empty HOME, which ran `make test` (125 passed), `make coupling` (PASS), `signoff run signoff/adc.toml` (SIGNOFF OPEN: 41 of 43 spec items met, the two unmet items being the buffer offset rows with mismatch listed in `signoff/pending`, and the three planted faults caught), `signoff run signoff/amp.toml` (SIGNOFF PASS) and `make mismatch`, in 13 minutes 28 seconds on 8 cores (section "Continuous integration"). The tables were written by `doc/make_results.py` from that run's `spec/values.csv` and run folders. Each corner column gives the least and greatest value printed at that corner, and the rows with mismatch give the mean minus and plus 3 sigma of 30 seeds. "On the extracted amp" means that the bench simulated the amplifier from its drawn layout and every other block from its schematic; the model rows name the source of their block parameters.
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| conversion | conversion.error_lsb | >= -1 and <= 1 LSB | -0.5 to 0 | -0.5 to 0 | -0.5 to 0 | met on the extracted amp |
+| conversion | conversion.error_lsb | >= -1 and <= 1 LSB | -0.5 to 0 | -0.5 to 0 | 0 to 0.5 | met on the extracted amp |
 | function_tt | function.error_lsb | >= -1 and <= 1 LSB | -0.4269 to 0.4269 |  |  | met on the extracted amp |
 | wakeup | wakeup.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp |
 | wakeup_1us | wakeup_fast.error_lsb | >= -1 and <= 1 LSB | 0 | 0 | 0 | met on the extracted amp (stretch) |
 | bias_startup | bias_startup.settle_us | <= 1 us | 0.29378 | 0.30922 | 0.28517 | met on the schematic |
-| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.45585 to 0.67527 | met on the extracted amp |
-| active_power | conversion.active_mw | <= 1.6 mW | 1.4146 |  |  | met on the extracted amp |
-| amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9995 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
-| amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9974 to 2.0018 |  |  | met on the extracted amp |
-| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 77 to 97.86 | 78.2 to 99.8 | 75.61 to 97.68 | met on the extracted amp |
-| sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 65.28 to 80.67 | 66.98 to 82.04 | 62.99 to 79.07 | met on the schematic |
-| refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 69.29 to 79.15 | 71.79 to 86.56 | 65.63 to 75 | met on the schematic |
-| enob | model_enob.enob_bits | >= 7.3 bit | 7.9419 | 7.9576 | 7.9273 | met on the model, with block parameters from the extracted amp |
-| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.9419 | 7.9576 | 7.9273 | met on the model, with block parameters from the extracted amp (stretch) |
-| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.3156 | 1.3444 | 1.6584 | met on the model against the transistors, with the extracted amp |
+| pd_current | pd.supply_ua | <= 1 uA |  |  | 0.45953 to 0.67807 | met on the extracted amp |
+| active_power | conversion.active_mw | <= 1.6 mW | 1.5819 |  |  | met on the extracted amp |
+| amp_gain | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9994 to 1.9996 | 1.9994 to 1.9997 | 1.9994 to 1.9996 | met on the extracted amp |
+| amp_gain_mismatch | amp_gain.gain | >= 1.994 and <= 2.006 | 1.9952 to 2.0016 |  |  | met on the extracted amp |
+| amp_phase_margin | amp_loop.phase_margin_deg | >= 60 deg | 64.84 to 92.87 | 66.3 to 95.75 | 63.07 to 91.32 | met on the extracted amp |
+| sha_phase_margin | sha_loop.phase_margin_deg | >= 60 deg | 68.52 to 79.81 | 69.57 to 80.85 | 66.37 to 78.46 | met on the schematic |
+| refbuf_phase_margin | refbuf_loop.phase_margin_deg | >= 60 deg | 68.64 to 78.53 | 71.31 to 85.99 | 64.89 to 74.32 | met on the schematic |
+| enob | model_enob.enob_bits | >= 7.3 bit | 7.9217 | 7.9561 | 7.9227 | met on the model, with block parameters from the extracted amp |
+| enob_stretch | model_enob.enob_bits | >= 7.7 bit | 7.9217 | 7.9561 | 7.9227 | met on the model, with block parameters from the extracted amp (stretch) |
+| model_agreement | model_agreement.residue_error_mv | >= -4 and <= 4 mV | 1.437 | 1.2014 | 1.7344 | met on the model against the transistors, with the extracted amp |
 | logic_bench | logic_bench.failures | <= 0 | 0 |  |  | met on the RTL and model in Verilator |
 | logic_reset | logic_reset.unknown_outputs | <= 0 | 0 |  |  | met on the RTL in Icarus |
 | flow_violations | flow.route_violations | <= 0 | 0 |  |  | met on the stock OpenROAD flow |
@@ -52,70 +52,71 @@ The figures below come from one run of `.ci/run` on a clean clone of commit dccd
 | pd_release_ready | pd_release.ready_us | >= 1.5 and <= 1.8 us |  |  | 1.5759 | met on the schematic |
 | pd_release_idle | pd_release.idle_lines_wrong | >= 0 and <= 0 |  |  | 0 | met on the schematic |
 | logic_switch_drop | pd_release.switch_drop_mv | <= 100 mV |  |  | 81.352 | met on the schematic |
-| comp_decision | comp_check.decision_ns | <= 20 ns | 0.7241 to 0.82909 | 0.7573 to 0.87411 | 0.7392 to 0.83975 | met on the schematic |
-| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | -0.01161 | -0.011611 | -0.011587 | met on the schematic |
-| comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.136 | 0.103 | 0.174 | met on the schematic |
+| comp_decision | comp_check.decision_ns | <= 20 ns | 5.8225 to 5.9502 | 5.2516 to 5.361 | 6.8273 to 6.9682 | met on the schematic |
+| comp_offset | comp_check.offset_mv | >= -1 and <= 1 mV | 0.011993 | 0.01199 | 0.012016 | met on the schematic |
+| comp_kickback | comp_check.kickback_mv | <= 0.5 mV | 0.229 | 0.201 | 0.27 | met on the schematic |
 | lvlup_delay | shifters.lvlup_delay_ns | <= 15 ns | 2.1252 | 2.5488 | 1.8859 | met on the schematic |
 | lvldn_delay | shifters.lvldn_delay_ns | <= 10 ns | 1.1172 | 1.4246 | 0.97846 | met on the schematic |
-| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.3318 | 0.3388 | 0.33 | met on the schematic |
-| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.859 | 74.076 | 73.913 | met on the schematic |
-| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 72.793 | 72.799 | 73.891 | met on the schematic |
-| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | -0.102 | 0.077 | -0.246 | met on the extracted amp |
-| refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.104 to 0.114 | 0.106 to 0.149 | 0.132 to 0.139 | met on the schematic |
-| refbuf_slew | refbuf_loop.slew_v_per_us | >= 15 V/us | 136.53 to 149.44 | 114.06 to 130.71 | 150.76 to 162.43 | met on the schematic |
-| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | 0.0825 | 0.016 | 0.0875 | met on the extracted amp |
-| amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -5.5341 to 5.7728 |  |  | unmet on the extracted amp |
-| comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -5.8801 to 7.31 |  |  | unmet on the schematic |
-| refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -2.7041 to 2.0416 |  |  | unmet on the schematic |
+| sha_hold_error | sha_loop.hold_error_mv | <= 0.7 mV | 0.514 | 0.479 | 0.482 | met on the schematic |
+| sha_dc_gain_low | sha_loop.dc_gain_low_db | >= 70 dB | 74.752 | 74.003 | 73.858 | met on the schematic |
+| sha_dc_gain_high | sha_loop.dc_gain_high_db | >= 70 dB | 74.116 | 72.933 | 75.795 | met on the schematic |
+| amp_hold_step | amp_gain.hold_step_mv | >= -0.3 and <= 0.3 mV | 0.13 | 0.119 | 0.173 | met on the extracted amp |
+| refbuf_settle | refbuf_loop.farplate_error_mv | <= 0.3 mV | 0.112 to 0.1174 | 0.1151 to 0.16 | 0.135 to 0.139 | met on the schematic |
+| refbuf_slew | refbuf_loop.slew_v_per_us | >= 15 V/us | 136.77 to 149.59 | 114.2 to 130.8 | 151.06 to 162.67 | met on the schematic |
+| amp_offset | amp_offset.offset_mv | >= -0.7 and <= 0.7 mV | -0.046 | -0.0045 | -0.127 | met on the extracted amp |
+| amp_offset_mismatch | amp_offset.offset_mv | >= -2 and <= 2 mV | -1.6186 to 1.3923 |  |  | met on the extracted amp |
+| comp_offset_mismatch | comp_offset.offset_mv | >= -4 and <= 4 mV | -2.0492 to 2.3388 |  |  | met on the schematic |
+| refbuf_lo_offset_mismatch | refbuf_offset.lo_offset_mv | >= -2 and <= 2 mV | -2.7041 to 2.0417 |  |  | unmet on the schematic |
 | refbuf_hi_offset_mismatch | refbuf_offset.hi_offset_mv | >= -2 and <= 2 mV | -3.0005 to 3.4889 |  |  | unmet on the schematic |
-| sha_offset_mismatch | sha_offset.offset_mv | >= -3.9 and <= 3.9 mV | -0.090113 to 0.057692 |  |  | met on the schematic |
-| ladder_tap_lo_mismatch | refbuf_offset.tap_lo_error_mv | >= -2 and <= 2 mV | -1.0587 to 1.9079 |  |  | met on the schematic |
-| ladder_tap_mid_mismatch | refbuf_offset.tap_mid_error_mv | >= -2 and <= 2 mV | -1.3001 to 1.2865 |  |  | met on the schematic |
-| ladder_tap_hi_mismatch | refbuf_offset.tap_hi_error_mv | >= -2 and <= 2 mV | -1.5503 to 0.53922 |  |  | met on the schematic |
+| sha_offset_mismatch | sha_offset.offset_mv | >= -3.9 and <= 3.9 mV | -0.011682 to 0.13913 |  |  | met on the schematic |
+| ladder_tap_lo_mismatch | refbuf_offset.tap_lo_error_mv | >= -2 and <= 2 mV | -1.4571 to 1.4284 |  |  | met on the schematic |
+| ladder_tap_mid_mismatch | refbuf_offset.tap_mid_error_mv | >= -2 and <= 2 mV | -1.2943 to 1.2986 |  |  | met on the schematic |
+| ladder_tap_hi_mismatch | refbuf_offset.tap_hi_error_mv | >= -2 and <= 2 mV | -1.0776 to 0.97453 |  |  | met on the schematic |
 
 | model parameter | tt | ss | ff |
 |---|---|---|---|
-| vxl | 1.00043 | 1.00036 | 1.00052 |
-| vxh | 1.99953 | 1.99954 | 1.9995 |
+| vxl | 0.999977 | 0.999896 | 1.00008 |
+| vxh | 1.99998 | 2 | 1.99994 |
 | vcm | 1.49999 | 1.49996 | 1.50001 |
-| sha_gain | 0.999825 | 0.999839 | 0.999853 |
-| sha_offset | 1.13751e-05 | 9.65078e-05 | -9.51799e-05 |
-| comp_offset | -1.16101e-05 | -1.16111e-05 | -1.15866e-05 |
-| amp_gain | 1.99942 | 1.99944 | 1.99938 |
-| amp_offset | 0.000127858 | -1.25669e-05 | 0.000155148 |
-| amp_tau | 16.2494 | 20.1943 | 16.5146 |
-| amp_slew | 0.0393041 | 0.0271133 | 0.054003 |
-| hold_step | -1.745e-05 | 3.64167e-05 | -0.000104633 |
+| sha_gain | 0.999736 | 0.999965 | 0.999726 |
+| sha_offset | 1.21092e-05 | 0.000179071 | -8.24426e-05 |
+| comp_offset | 1.19927e-05 | 1.19903e-05 | 1.20163e-05 |
+| amp_gain | 1.99951 | 1.99954 | 1.99948 |
+| amp_offset | -0.000110181 | -3.58022e-05 | -0.000265167 |
+| amp_tau | 31.617 | 18.6301 | 0 |
+| amp_slew | 0.049817 | 0.0352168 | 1 |
+| hold_step | 3.47833e-05 | 6.63333e-05 | 3.38167e-05 |
 | kick_share | 0 | 0 | 0 |
-| sha_noise | 0.000252999 | 0.000222561 | 0.000291423 |
-| amp_reset_noise | 0.000537999 | 0.000455718 | 0.000645387 |
-| amp_noise | 0.000537999 | 0.000455718 | 0.000645387 |
-| comp_noise | 0.000194452 | 0.000176037 | 0.000216415 |
+| sha_noise | 0.000253077 | 0.000222627 | 0.000291517 |
+| amp_reset_noise | 0.000479514 | 0.000408036 | 0.000575187 |
+| amp_noise | 0.000479514 | 0.000408036 | 0.000575187 |
+| comp_noise | 0.000126165 | 0.000114 | 0.000139927 |
 | seed | 1 | 1 | 1 |
 
 The drawn amplifier on its own (`signoff run signoff/amp.toml`, DRC and LVS clean, the planted layout fault caught by LVS):
 
 | row | figure | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9992 to 1.9995 | 1.9991 to 1.9995 | 1.9993 to 1.9995 | met on the extracted amp |
+| amp_gain_extracted | amp_gain.gain | >= 1.997 and <= 2.003 | 1.9994 to 1.9996 | 1.9994 to 1.9997 | 1.9994 to 1.9996 | met on the extracted amp |
 
 ### Accuracy over mismatch
 
-`make mismatch` on the same run fitted a mean and a sigma to each block's 30 seeds at tt (comparator threshold 0.715 mV and 2.198 mV, VXL -0.331 mV and 0.791 mV, VXH 0.244 mV and 1.082 mV, G2A offset referred to the input 0.119 mV and 1.885 mV, G2A gain 1.9997 and 0.0011, S/H offset -0.016 mV and 0.025 mV, and the taps at 1.0 V, 1.5 V and 2.0 V 0.425 mV and 0.494 mV, -0.007 mV and 0.431 mV, -0.506 mV and 0.348 mV), drew 1,000 dies from them with independent normal draws from seed 20261224, and converted a ramp of 16 points a code through the real-number model on each die, untrimmed and without noise:
+`make mismatch` on the same run fitted a mean and a sigma to each block's 30 seeds at tt (comparator threshold 0.145 mV and 0.731 mV, VXL -0.331 mV and 0.791 mV, VXH 0.244 mV and 1.082 mV, G2A offset referred to the input -0.113 mV and 0.502 mV, G2A gain 1.9994 and 0.0014, S/H offset 0.064 mV and 0.025 mV, and the taps at 1.0 V, 1.5 V and 2.0 V -0.014 mV and 0.481 mV, 0.002 mV and 0.432 mV, -0.052 mV and 0.342 mV), drew 1,000 dies from them with independent normal draws from seed 20261224, and converted a ramp of 16 points a code through the real-number model on each die, untrimmed and without noise:
 
 | figure | mean - 3 sigma | mean + 3 sigma | worst die |
 |---|---|---|---|
-| offset | -0.774 LSB | +0.803 LSB | -0.968 LSB |
-| gain error | -1.168 LSB | +1.239 LSB | +1.248 LSB |
-| DNL | -1.284 LSB | +0.955 LSB | +1.126 LSB |
-| INL | -0.937 LSB | +1.128 LSB | +1.249 LSB |
+| offset | -0.823 LSB | +0.417 LSB | -0.780 LSB |
+| gain error | -0.801 LSB | +1.650 LSB | +1.623 LSB |
+| DNL | -0.637 LSB | +0.218 LSB | -0.627 LSB |
+| INL | -0.522 LSB | +0.583 LSB | +0.437 LSB |
 
-The table comes from `make mismatch` in that run. 12 of the 1,000 dies (1.2%) miss a code. The goal of a DNL within 0.5 LSB at the mean plus 3 sigma and no missing code is not reached. Against the run of 22ca117 (DNL -1.316 LSB to +0.986 LSB, INL -0.994 LSB to +1.153 LSB, gain error -2.088 LSB to +1.903 LSB at 3 sigma), only the two reference buffers and the decoupling of their taps changed. By the plan's estimate the comparator threshold moves the DNL at the 127/128 transition by about 0.13 LSB per mV, so its sigma of 2.2 mV alone takes the DNL past 0.5 LSB at 3 sigma. A comparator with a sigma of 0.73 mV met its own rows but slowed the residue's recovery in the macro at ss, and was not kept (`doc/failures.rst`, "Comparator offset with mismatch"). The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
+The table comes from `make mismatch` in that run. No die of the 1,000 misses a code, but the goal of a DNL within 0.5 LSB at the mean plus 3 sigma is not reached: the lower bound stands at -0.637 LSB. In the run of 22ca117, with the first comparator, G2A and buffers, the same draw gave DNL -1.316 LSB to +0.986 LSB, INL -0.994 LSB to +1.153 LSB and 12 dies with a missing code. The comparator now has a sigma of 0.73 mV, within the 0.8 mV that the plan asks for, but the G2A gain sigma of 0.0014 (0.07%) is above the 0.05% that the plan pairs with it, and the buffer offsets are still unmet. The seeds of the rows judged on 3 sigma come from each sample's run log, because `values.csv` holds only their statistic (`signoff/pending`, `mismatch_seeds`).
 
 Note these limits of the figures:
 - The control logic runs in d_cosim and draws no current in every macro bench, so `active_mw` counts the analog part and the level shifters only. `pd` runs the whole macro with the synthesised logic on the kit's cells behind its supply switch, and `pd_release` the logic, its supply switch and the level shifters alone, both at ff only.
-- The four offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in this run, and the buffer offsets moved when the tap capacitors were added to the ladder, which comes first in `refbuf_offset`.
-- The residue's move from F3 to the next F0 in the whole macro at ss is larger than `amp_hold_step` shows, because the S/H kick in `amp_gain` is smaller than the macro's (`signoff/pending`, `macro_hold_step`).
+- The two buffer offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in the run of 22ca117, and the buffer offsets moved when the tap capacitors were added to the ladder, which comes first in `refbuf_offset`.
+- The residue's move from F3 to the next F0 in the whole macro is larger at ff than `amp_hold_step` shows, because the S/H kick in `amp_gain` lacks the comparator's load on B (`signoff/pending`, `macro_hold_step`).
+- The active power is 1.582 mW at tt against the 1.6 mW limit, 18 uW of margin, since the G2A was made faster for the comparator's load.
 - `doc/crossings.rst` is from `make crossings` on commit 8cc2c41, before the S/H and the S7 dummies were changed, and is not regenerated here. The S/H and amplifier figures at the crossings after those changes come from single-bench runs, listed in `doc/failures.rst` ("S/H gain and hold error at the hot crossings", "Amplifier hold step at low supply when hot").
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
 
@@ -149,55 +150,56 @@ make test
 | 457c41f | 16 min 35 s | 4223 s (39.1% of d614d91's) | `function` at tt, 268 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending`, `signoff run signoff/amp.toml` SIGNOFF PASS, 123 tests passed |
 | 22ca117 | 14 min 51 s | 3912 s (36.2% of d614d91's) | `function` at tt, 268 s | exit 0, as 457c41f, with the same `values.csv`; it changes only `make mismatch`'s DNL and INL code, the reasons of four own rows and the docs |
 | dccd5d7 | 16 min 2 s | 3665 s (33.9% of d614d91's) | `function` at tt, 305 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the four offset rows with mismatch in `signoff/pending` (39 of 43 spec items met, the new `refbuf_slew` among them), `signoff run signoff/amp.toml` SIGNOFF PASS, 125 tests passed |
+| ac70c6f | 13 min 28 s | 3540 s (32.8% of d614d91's) | `function` at tt, 237 s | exit 0: `signoff run signoff/adc.toml` SIGNOFF OPEN with the two buffer offset rows with mismatch in `signoff/pending` (41 of 43 spec items met), `signoff run signoff/amp.toml` SIGNOFF PASS, 125 tests passed; the comparator, the G2A and the ladder of c965093 |
 
-The runs of d614d91 and 457c41f were made on 2026-12-25, one after the other, on the same machine, and that of 22ca117 on it later the same day. The run of dccd5d7 was made on it later still, but the machine was not idle: two or three other single-threaded ngspice runs went on beside it for most of the run. GNU time counts only the processes of `.ci/run`, so its CPU time stands, but the seconds of each run in the table below are wall time and are inflated by the sharing (`function` took 305 s there against 268 s in the run of 457c41f), so the table and the budget comparison after it keep the run of 457c41f. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
+The runs of d614d91 and 457c41f were made on 2026-12-25, one after the other, on the same machine, and that of 22ca117 on it later the same day. The run of dccd5d7 was made on it later still, but the machine was not idle: two or three other single-threaded ngspice runs went on beside it for most of the run. GNU time counts only the processes of `.ci/run`, so its CPU time stands, but the seconds of each run in the table below are wall time and are inflated by the sharing (`function` took 305 s there against 268 s in the run of 457c41f), so the table and the budget comparison after it take the run of ac70c6f, made afterwards on the idle machine. An earlier machine of the same kind measured 10622 s for d614d91 and 4557 s for 85cc2e2, whose S/H hold decks ran at a 10 ns step ceiling (`doc/failures.rst`, "Continuous integration at twice the allowed CPU time" and "S/H hold error under a 10 ns step ceiling").
 
-The table below gives each bench of `signoff/adc.toml` in the runs of 457c41f and d614d91: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
+The table below gives each bench of `signoff/adc.toml` in the runs of ac70c6f and d614d91: its runs (corners, mismatch samples and planted-fault reruns), the seconds of all its runs and its longest run, each from the run's deck or command to its last file. Every run is one single-threaded ngspice or one command that runs its simulations one at a time, and the sign-off command gives each run a core, so a run's seconds stand for its CPU time (the OpenROAD flow runs two threads). It was written by `python3 doc/make_results.py build/signoff/adc --base BASE` from the two run folders. `convert` no longer runs in CI; `pd_release` and `sha_offset` are new.
 
 | bench | purpose | runs | seconds | longest run (s) | runs, earlier | seconds, earlier | longest run, earlier (s) |
 |---|---|---|---|---|---|---|---|
-| amp_gain | G2A gain and held-residue step | 33 | 807 | 32 (tt_sample_28) | 33 | 1740 | 61 (tt_sample_22) |
-| conversion | three DC inputs and the active power, whole macro | 3 | 320 | 111 (ff) | 3 | 964 | 333 (tt) |
-| model_agreement | model against one transistor conversion | 3 | 292 | 107 (ff) | 3 | 714 | 247 (tt) |
-| function | eight back-to-back conversions of a sine, whole macro | 1 | 268 | 268 (tt) | 1 | 952 | 952 (tt) |
-| pd_release | READY, idle lines and switch dip after the release, logic on cells | 1 | 255 | 255 (ff) |  |  |  |
-| model_enob | model ENOB with block decks at the corner | 3 | 231 | 80 (ss) | 3 | 481 | 173 (ff) |
-| fault bias_amp_mirror_width | planted fault, its row | 3 | 231 | 82 (run/spec/model_enob/ff) | 3 | 293 | 106 (run/spec/model_enob/tt) |
-| comp_offset | comparator threshold | 30 | 194 | 9 (tt_sample_12) | 30 | 752 | 33 (tt_sample_27) |
-| sha_loop | S/H loop phase margin, hold error and gain | 3 | 153 | 52 (ss) | 3 | 450 | 158 (ss) |
-| fault sha_s1_dummy_phase | planted fault, its row | 3 | 153 | 54 (run/spec/sha_loop/ss) | 3 | 413 | 142 (run/spec/sha_loop/ss) |
-| amp_offset | G2A offset | 33 | 140 | 6 (tt_sample_11) | 33 | 644 | 27 (tt_sample_2) |
-| wakeup | a conversion 2 us after the release, whole macro | 3 | 129 | 47 (ff) | 3 | 389 | 135 (ss) |
-| wakeup_fast | a conversion 1 us after the release, whole macro | 3 | 120 | 45 (ff) | 3 | 385 | 161 (tt) |
-| refbuf_loop | buffer phase margin and far-plate settling | 3 | 114 | 40 (ss) | 3 | 230 | 90 (ss) |
-| flow | control logic through the OpenROAD flow | 1 | 96 | 96 (tt) | 1 | 110 | 110 (tt) |
-| sha_offset | S/H offset | 30 | 80 | 4 (tt_sample_20) |  |  |  |
-| pd | power-down current with CLK stopped and running, logic on cells | 1 | 77 | 77 (ff) | 1 | 1051 | 1051 (ff) |
-| amp_loop | G2A loop phase margin | 3 | 56 | 33 (ss) | 3 | 433 | 146 (ss) |
-| refbuf_offset | buffer offsets and ladder taps | 30 | 24 | 1 (tt_sample_18) | 30 | 16 | 1 (tt_sample_13) |
-| comp_check | comparator decision, threshold and kickback | 3 | 22 | 8 (ff) | 3 | 210 | 72 (tt) |
-| logic_bench | control logic around the model, Verilator | 1 | 20 | 20 (tt) | 1 | 27 | 27 (tt) |
-| fault logic_inversion_shift | planted fault, its row | 1 | 19 | 19 (run/spec/logic_bench/tt) | 1 | 29 | 29 (run/spec/logic_bench/tt) |
-| shifters | level-shifter delays | 3 | 6 | 3 (ff) | 3 | 6 | 2 (tt) |
-| bias_startup | bias start-up | 3 | 6 | 2 (tt) | 3 | 6 | 2 (ff) |
+| amp_gain | G2A gain and held-residue step | 33 | 670 | 25 (tt_sample_29) | 33 | 1740 | 61 (tt_sample_22) |
+| conversion | three DC inputs and the active power, whole macro | 3 | 285 | 96 (tt) | 3 | 964 | 333 (tt) |
+| function | eight back-to-back conversions of a sine, whole macro | 1 | 237 | 237 (tt) | 1 | 952 | 952 (tt) |
+| fault bias_amp_mirror_width | planted fault, its row | 3 | 224 | 80 (run/spec/model_enob/tt) | 3 | 293 | 106 (run/spec/model_enob/tt) |
+| model_agreement | model against one transistor conversion | 3 | 223 | 75 (tt) | 3 | 714 | 247 (tt) |
+| model_enob | model ENOB with block decks at the corner | 3 | 203 | 70 (tt) | 3 | 481 | 173 (ff) |
+| pd_release | READY, idle lines and switch dip after the release, logic on cells | 1 | 202 | 202 (ff) |  |  |  |
+| fault sha_s1_dummy_phase | planted fault, its row | 3 | 183 | 67 (run/spec/sha_loop/ss) | 3 | 413 | 142 (run/spec/sha_loop/ss) |
+| sha_loop | S/H loop phase margin, hold error and gain | 3 | 152 | 52 (ss) | 3 | 450 | 158 (ss) |
+| comp_offset | comparator threshold | 30 | 137 | 5 (tt_sample_17) | 30 | 752 | 33 (tt_sample_27) |
+| wakeup | a conversion 2 us after the release, whole macro | 3 | 109 | 38 (ss) | 3 | 389 | 135 (ss) |
+| wakeup_fast | a conversion 1 us after the release, whole macro | 3 | 104 | 35 (ff) | 3 | 385 | 161 (tt) |
+| refbuf_loop | buffer phase margin and far-plate settling | 3 | 101 | 43 (ss) | 3 | 230 | 90 (ss) |
+| amp_offset | G2A offset | 33 | 87 | 3 (tt_sample_14) | 33 | 644 | 27 (tt_sample_2) |
+| flow | control logic through the OpenROAD flow | 1 | 75 | 75 (tt) | 1 | 110 | 110 (tt) |
+| pd | power-down current with CLK stopped and running, logic on cells | 1 | 73 | 73 (ff) | 1 | 1051 | 1051 (ff) |
+| sha_offset | S/H offset | 30 | 59 | 2 (tt_sample_11) |  |  |  |
+| amp_loop | G2A loop phase margin | 3 | 33 | 13 (tt) | 3 | 433 | 146 (ss) |
+| comp_check | comparator decision, threshold and kickback | 3 | 22 | 8 (tt) | 3 | 210 | 72 (tt) |
+| logic_bench | control logic around the model, Verilator | 1 | 19 | 19 (tt) | 1 | 27 | 27 (tt) |
+| fault logic_inversion_shift | planted fault, its row | 1 | 17 | 17 (run/spec/logic_bench/tt) | 1 | 29 | 29 (run/spec/logic_bench/tt) |
+| refbuf_offset | buffer offsets and ladder taps | 30 | 15 | 1 (tt_sample_1) | 30 | 16 | 1 (tt_sample_13) |
+| shifters | level-shifter delays | 3 | 5 | 2 (ss) | 3 | 6 | 2 (tt) |
+| bias_startup | bias start-up | 3 | 4 | 1 (tt) | 3 | 6 | 2 (ff) |
 | logic_reset | unknown outputs after reset, Icarus | 1 | 0 | 0 (tt) | 1 | 0 | 0 (tt) |
 
 The rest of the CPU time goes to `make test` (building the co-simulation libraries, the logic netlist and the amplifier layout, and the tests), `make coupling`, `signoff run signoff/amp.toml` and `make mismatch`.
 
-Against the plan's CI budget, whose CPU-minutes were set on a machine where d614d91 took 182 CPU-minutes (180 on this one), the run of 457c41f stays within every share but two. The figures are the bench seconds of the table above in minutes, and the last row is what is left of the 4223 s after the other rows:
+Against the plan's CI budget, whose CPU-minutes were set on a machine where d614d91 took 182 CPU-minutes (180 on this one), the run of ac70c6f stays within every share but one. The figures are the bench seconds of the table above in minutes, and the last row is what is left of the 3540 s after the other rows:
 
-| bench | budget, CPU-minutes | 457c41f, minutes |
+| bench | budget, CPU-minutes | ac70c6f, minutes |
 |---|---|---|
-| amp_gain, 3 corners and 30 samples on the extracted amp | 12 | 13.5, over |
-| pd and pd_release, ff only | 3 | 5.5, over (`pd_release` 4.3; `doc/failures.rst`, "Release deck stopped at the clock edges") |
-| conversion | 12 | 5.3 |
-| function, tt only | 9 | 4.5 |
-| comp_offset and amp_offset, 30 seeds each | 10 | 5.6 |
-| wakeup and wakeup_fast | 8 | 4.2 |
-| sha_loop and amp_loop | 6 | 3.5 |
-| comp_check, refbuf_loop, refbuf_offset | 5 | 2.7 |
-| model benches, planted faults, make test, layout, flow and the rest | 26 | 25.8 |
-| whole `.ci/run` | 91 (half of 182) | 70.4 |
+| amp_gain, 3 corners and 30 samples on the extracted amp | 12 | 11.2 |
+| pd and pd_release, ff only | 3 | 4.6, over (`doc/failures.rst`, "Release deck stopped at the clock edges") |
+| conversion | 12 | 4.8 |
+| function, tt only | 9 | 4.0 |
+| comp_offset and amp_offset, 30 seeds each | 10 | 3.7 |
+| wakeup and wakeup_fast | 8 | 3.5 |
+| sha_loop and amp_loop | 6 | 3.1 |
+| comp_check, refbuf_loop, refbuf_offset | 5 | 2.3 |
+| model benches, planted faults, make test, layout, flow and the rest | 26 | 21.9 |
+| whole `.ci/run` | 91 (half of 182) | 59.0 |
 
 ### Convergence of each deck
 
@@ -246,7 +248,7 @@ Each block is one SPICE subcircuit in `cells/`, sized from the gm/ID and delay t
 |---|---|
 | `sha` | folded-cascode OTA with an NMOS input pair at VCM, Cs = 1 pF, transmission gates S1 (top plate) with a dummy of each half, S2i (VIN), S2r (RES) and S3 (hold) |
 | `amp` | folded-cascode OTA with gain-boosted cascodes, 2C/C from three 0.5 pF cap_cmim units with dummies, reset S4 and top-plate switch S7 each with a dummy of each half on the summing node, far-plate switches S5h, S5l and S6; drawn |
-| `comp` | cascoded preamplifier with a decoupled cascode bias, regenerative latch and an SR latch that holds d |
+| `comp` | cascoded preamplifier with a 176 um2 input pair, output clamps and a decoupled cascode bias, regenerative latch with a slow tail and an SR latch that holds d |
 | `ladder` | four rppd segments from REFL to REFH with power-down switches at both ends, VCM and both buffer taps decoupled by cap_cmim |
 | `refbuf_lo`, `refbuf_hi` | two-stage Miller unity followers with PMOS (1.0 V) and NMOS (2.0 V) input pairs and degenerated mirrors; `refbuf_loop` also prints the far plate's slope after a 1.5 V step (`refbuf_slew`) |
 | `bias` | NMOS beta multiplier with an rppd resistor, start-up and power-down switches, five 5 uA outputs |
