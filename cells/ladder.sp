@@ -13,7 +13,7 @@ xsw_lo2 bot PD_B REFL VSS sg13_hv_nmos w=48u l=0.45u ng=1 as=16.32p ad=16.32p ps
 
 * four equal segments
 * The large input pairs of comp and amp hang on VCM and draw charge from it after every step of B and RES. At 20 kOhm
-* a segment VCM was still 2.9 mV off at F0, which the S/H took into its sample. At 10 kOhm it is within 0.4 mV.
+* a segment VCM was still 2.9 mV off at F0 at tt, which the S/H took into its sample. At 10 kOhm it is within 0.4 mV at tt.
 xr_1 bot TAPL VSS rppd w=2.83u l=107.25u b=0 $ 10 kOhm less the 20 Ohm of the switch, so TAPL sits at 1.0 V: 50 uA from REFH in all, the area of a 20 kOhm segment for the same tap matching
 xr_2 TAPL VCM VSS rppd w=2.83u l=107.5u b=0 $ 10 kOhm
 xr_3 VCM TAPH VSS rppd w=2.83u l=107.5u b=0 $ 10 kOhm
