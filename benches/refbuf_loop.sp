@@ -14,6 +14,7 @@ xladder avdd 0 refh refl pd pd_b tapl vcm taph ladder
 * bias from the real cell
 xbias1 avdd 0 pd pd_b ib_l0 ib_l1 ib_l2 ib_lt0 ib_lt2 bias
 xbias2 avdd 0 pd pd_b ib_h0 ib_h1 ib_h2 ib_ht0 ib_ht2 bias
+xbias3 avdd 0 pd pd_b ib_lopen ib_hopen ib_unused2 ib_unused3 ib_unused4 bias
 
 * loop cases: loop broken between OUT and FB, far plate on through its switch
 * The switches are sized as the amplifier's S5, and a real load of 0, 0.75 or 1.5 pF sits on OUT.
@@ -40,6 +41,16 @@ xtgp_l2 out_l2 0 fp_l2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=
 xcf_l2 fp_l2 0 cap_cmim w=25.8u l=25.8u
 xcl_l2 out_l2 0 cap_cmim w=31.62u l=31.62u
 
+* far-plate switch open: the buffer holds VXL behind an open S5l from F2 to the next R1
+* The far plate gets its DC level through 1 GOhm, because without it the operating point failed at ff, -40 C.
+xdut_lopen avdd 0 tapl out_lopen fb_lopen ib_lopen pd pd_b refbuf_lo
+vinj_lopen fb_lopen out_lopen dc 0 ac 0
+iinj_lopen 0 out_lopen dc 0 ac 0
+xtgn_lopen out_lopen 0 fp_lopen 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_lopen out_lopen avdd fp_lopen avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcf_lopen fp_lopen 0 cap_cmim w=25.8u l=25.8u
+rfp_lopen fp_lopen vcm 1g
+
 xdut_h0 avdd 0 taph out_h0 fb_h0 ib_h0 pd pd_b refbuf_hi
 vinj_h0 fb_h0 out_h0 dc 0 ac 0
 iinj_h0 0 out_h0 dc 0 ac 0
@@ -62,6 +73,14 @@ xtgn_h2 out_h2 avdd fp_h2 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=
 xtgp_h2 out_h2 0 fp_h2 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcf_h2 fp_h2 0 cap_cmim w=25.8u l=25.8u
 xcl_h2 out_h2 0 cap_cmim w=31.62u l=31.62u
+
+xdut_hopen avdd 0 taph out_hopen fb_hopen ib_hopen pd pd_b refbuf_hi
+vinj_hopen fb_hopen out_hopen dc 0 ac 0
+iinj_hopen 0 out_hopen dc 0 ac 0
+xtgn_hopen out_hopen 0 fp_hopen 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtgp_hopen out_hopen avdd fp_hopen avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcf_hopen fp_hopen 0 cap_cmim w=25.8u l=25.8u
+rfp_hopen fp_hopen vcm 1g
 
 * step cases: far plate held at the opposite level until R0, then on its buffer from R1
 * The lines come from the logic through 3 kOhm and a shifter each, as p_amp and p_ref do in the macro. The transient
@@ -118,7 +137,7 @@ xcf_ht2 fp_ht2 0 cap_cmim w=25.8u l=25.8u
 xcl_ht2 out_ht2 0 cap_cmim w=31.62u l=31.62u
 
 .option method=gear reltol=1e-4
-.save v(tapl) v(taph) v(out_l0) v(fb_l0) i(vinj_l0) v(out_l1) v(fb_l1) i(vinj_l1) v(out_l2) v(fb_l2) i(vinj_l2) v(out_h0) v(fb_h0) i(vinj_h0) v(out_h1) v(fb_h1) i(vinj_h1) v(out_h2) v(fb_h2) i(vinj_h2) v(fp_lt0) v(fp_lt2) v(fp_ht0) v(fp_ht2)
+.save v(tapl) v(taph) v(out_l0) v(fb_l0) i(vinj_l0) v(out_l1) v(fb_l1) i(vinj_l1) v(out_l2) v(fb_l2) i(vinj_l2) v(out_h0) v(fb_h0) i(vinj_h0) v(out_h1) v(fb_h1) i(vinj_h1) v(out_h2) v(fb_h2) i(vinj_h2) v(out_lopen) v(fb_lopen) i(vinj_lopen) v(out_hopen) v(fb_hopen) i(vinj_hopen) v(fp_lt0) v(fp_lt2) v(fp_ht0) v(fp_ht2)
 + v(vcm) v(ib_l0) v(ib_h0) v(ib_lt0) v(ib_ht0) v(out_lt0) v(out_ht0)
 
 .control
@@ -200,7 +219,7 @@ echo "refbuf_hi: slew $&slew_ht0 V/us at 0 pF, $&slew_ht2 V/us at 1.5 pF"
 echo "slew_v_per_us = $&slew"
 
 * inject into one loop at a time, voltage then current
-foreach n l0 l1 l2 h0 h1 h2
+foreach n l0 l1 l2 lopen h0 h1 h2 hopen
   echo "refbuf_loop: loop $n"
   alter vinj_$n ac = 1
   alter iinj_$n ac = 0
