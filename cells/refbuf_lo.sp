@@ -40,6 +40,12 @@ xms5 OUT pb AVDD AVDD sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=
 xcc d2 cz cap_cmim w=25u l=25u $ 0.94 pF: 15.8 uA / 1.04 pF (wcs) = 15.2 V/us at ss
 xrz cz OUT VSS rppd w=1u l=110u b=0 $ 29 kOhm: zero at 8 MHz, just below the output pole at 1.5 pF
 
+* damp the output
+* With S5l open, OUT carries only its wiring, and the nulling resistor alone would hold the loop gain above unity up to
+* 65 MHz. The RC divides that gain by about 3.5 above 10 MHz and draws no current at DC.
+xr_damp OUT damp VSS rppd w=1u l=45u b=0 $ 11.6 kOhm against the 29 kOhm nulling resistor: loop gain below unity with S5l open
+xc_damp damp VSS cap_cmim w=30u l=30u $ 1.35 pF: corner at 10 MHz, small enough to settle a 1.5 V step in 250 ns at ss, 105 C
+
 * clamp the gates in power-down
 xmpd_nb IBIAS PD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the bias mirror off
 xmpd_pb pb PD_B AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds tail and source off

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, row DR20 from the review of the ``pd`` bench's release, and rows DR21 to DR25 from the review of the plan for accuracy over mismatch, CI cost and the drawn core.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, row DR20 from the review of the ``pd`` bench's release, rows DR21 to DR25 from the review of the plan for accuracy over mismatch, CI cost and the drawn core, and row DR26 from a review of the buffers' load cases.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - Locked limits files had been drafted for all four blocks to be drawn, but the specification names a row only for the buffers' stability, and a locked comparator or ladder row would turn the project's own figures into limits that nobody can mend.
      - Locked limits files for ``refbuf_lo`` and ``refbuf_hi`` only. ``comp`` and ``ladder`` get rows of their own, unlocked, once drawn. The lock is copied before any run.
      - ``signoff lock`` passes with the copy of ``refbuf_lo.limits.toml`` and ``refbuf_hi.limits.toml`` committed, and every ``signoff run`` checks the lock.
+   * - DR26
+     - high
+     - With S5l open, ``refbuf_lo`` had 38.4 degrees of phase margin at ss.
+     - An RC on its output damps the loop.
+     - ``refbuf_loop`` breaks each buffer's loop with its far-plate switch open (``refbuf_phase_margin``).

@@ -372,3 +372,14 @@ VCM at the sample after the larger input pairs
 ----------------------------------------------
 
 With the 176 um2 comparator pair and the 160u/2u G2A pair on VCM, the level prints of ``conversion`` at tt put VCM 2.9 mV off its quiet level 2 ns ahead of F0 (-2.91 mV to +2.45 mV over the bits of three conversions, against -0.19 mV to +0.19 mV with the old pairs), and 8.4 mV apart over the run at ss. R2 stayed clean. After each step of B and RES both pairs draw charge from VCM, and the gates of about 0.6 pF that they add to the 1 pF of decoupling slowed the 20 kOhm tap to a time constant of about 32 ns, so at F0 the tap had not recovered, and the S/H took the difference into its sample: in a copy of the deck that also records RES and VSH, the held sample stood up to 3.6 mV off the residue at tt, against 0.5 mV with the old pairs. Each pair alone moved VCM at F0 by up to 0.58 mV (comparator) and 1.7 mV (G2A). Runs with 0.5 pF of decoupling and without it read 1.7 mV and 0.5 mV at F0, but the deck without decoupling stopped with "timestep too small" at 18.3 us. Ladder segments of 10 kOhm (50 uA from REFH, 0.05 mW more) halved the tap's resistance and its time constant, and VCM was within -0.31 mV to +0.38 mV at F0 at tt. The segments kept the area of a 20 kOhm segment (2.83u by 107.5u), so that the taps matched as before, and the power-down switches were twice as wide, so that the switch resistance kept its share of the string. The two end segments were 0.25 um shorter, by the switch resistance of about 20 Ohm, because at full length ``ladder_tap_lo_mismatch`` read up to +2.007 mV at 3 sigma with the taps 0.5 mV off centre. With the shorter ends the taps read -1.46 mV to +1.43 mV (1.0 V) and -1.08 mV to +0.97 mV (2.0 V) at 3 sigma over 30 seeds, and ``pd_current`` at ff read 0.458 uA to 0.677 uA, against 0.455 uA to 0.674 uA before. The comparator and the G2A then returned to their first pairs for one commit ("Comparator offset with mismatch", "Amplifier offset with mismatch"), and with them the ladder returned to its 20 kOhm segments for commit dccd5d7. Commit c965093 takes the larger comparator and the 10 kOhm segments back, with the G2A of attempt 5 there.
+
+Reference buffer margin with the far-plate switch open
+------------------------------------------------------
+
+From F2 to the next R1, and while the far plate sits on VXH, ``refbuf_lo`` holds VXL behind an open S5l with only its wiring and the switch junctions on OUT. ``refbuf_loop`` had kept its far-plate switch closed in every loop case, so its lightest case still carried 1 pF. With the switch held off, ``refbuf_lo`` had 45.5, 38.4 and 51.7 degrees of phase margin at tt, ss and ff, crossing over at 60 MHz to 70 MHz. Above the nulling zero the loop gain of a Miller stage levels off at gm1 (Rz - 1/gm2), which the 29 kOhm resistor held at about 2, so with no capacitance on OUT to roll it off the loop crossed unity only where the parasitic poles had taken the phase. ``refbuf_hi`` kept 72 degrees or more there. The attempts were judged with AC decks that copy the loop cases of ``refbuf_loop`` (switch open, switch closed at 0 pF and at 1.5 pF) at tt, ss, ff and the crossings, and the kept design with ``refbuf_loop`` itself:
+
+1. The nulling resistor alone, from 11.6 kOhm to 29 kOhm. At 23 kOhm the open case had 71.6 degrees or more, but the 1.5 pF case had only 60.8 degrees at ff and 60.4 degrees at ff, 3.0 V, 105 C. At 20.6 kOhm the open case rose to 88 degrees or more and the 1.5 pF case fell to 56.7 degrees.
+2. A capacitor on OUT, so that the switch never leaves it bare, with the resistor retuned and 0.5 pF to 1.5 pF across each mirror degeneration resistor. 1 pF on OUT with 29 kOhm gave 60.4 degrees at 1.5 pF, and 1.95 pF or 4 pF fell below 60 degrees at ff. The best combination (25.8 kOhm, 0.73 pF on OUT and 1.5 pF across each degeneration resistor) held 62.2 degrees at worst over ss, ff and the two ff crossings, and others lost the open case at ff, -40 C (54.9 degrees to 57.7 degrees).
+3. An RC from OUT to VSS, 11.6 kOhm of rppd and 1.35 pF of cap_cmim, with Cc and the nulling resistor unchanged. Above the RC corner of 10 MHz the resistor divides the plateau of the loop gain by about 3.5, below unity, and at DC it draws nothing. ``refbuf_lo`` then holds 89 degrees or more with the switch open and 71 degrees or more at 1.5 pF at tt, ss and ff, and 70.4 degrees or more at the crossings. Kept.
+
+The RC slows the far plate at ss, 105 C, where ``refbuf_settle`` reads 0.15 mV for ``refbuf_lo`` against 0.02 mV before (0.3 mV allowed); 1.95 pF with the same resistor had read 0.27 mV. The conversion and the active power at tt, ss and ff and the buffer offsets over 30 seeds are unchanged, except that the two new devices, drawn ahead of ``refbuf_hi`` in ``refbuf_offset``, moved its seeds, and its row now reads -2.37 mV to +3.14 mV at 3 sigma. The open-switch case first had no operating point at ff, -40 C, because the far plate floated behind the open switch, so the bench gives it 1 GOhm to VCM.

@@ -250,7 +250,7 @@ Each block is one SPICE subcircuit in `cells/`, sized from the gm/ID and delay t
 | `amp` | folded-cascode OTA with gain-boosted cascodes, 2C/C from three 0.5 pF cap_cmim units with dummies, reset S4 and top-plate switch S7 each with a dummy of each half on the summing node, far-plate switches S5h, S5l and S6; drawn |
 | `comp` | cascoded preamplifier with a 176 um2 input pair, output clamps and a decoupled cascode bias, regenerative latch with a slow tail and an SR latch that holds d |
 | `ladder` | four rppd segments from REFL to REFH with power-down switches at both ends, VCM and both buffer taps decoupled by cap_cmim |
-| `refbuf_lo`, `refbuf_hi` | two-stage Miller unity followers with PMOS (1.0 V) and NMOS (2.0 V) input pairs and degenerated mirrors; `refbuf_loop` also prints the far plate's slope after a 1.5 V step (`refbuf_slew`) |
+| `refbuf_lo`, `refbuf_hi` | two-stage Miller unity followers with PMOS (1.0 V) and NMOS (2.0 V) input pairs and degenerated mirrors, `refbuf_lo` with an RC from its output to VSS that keeps it stable with the far-plate switch open; `refbuf_loop` breaks each loop with that switch closed at 0 pF to 1.5 pF and open, and also prints the far plate's slope after a 1.5 V step (`refbuf_slew`) |
 | `bias` | NMOS beta multiplier with an rppd resistor, start-up and power-down switches, five 5 uA outputs |
 | `lvlup`, `lvldn` | DVDD-to-AVDD shifter with both polarities, and the AVDD-to-DVDD shifter for d |
 
