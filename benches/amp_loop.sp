@@ -2,43 +2,45 @@
 
 .option method=gear reltol=1e-4
 
-* supplies and references
+* supplies
 vavdd avdd 0 {vdd}
 vhi on 0 {vdd}
 vlo off 0 0
-vvcm vcm_src 0 1.5
-rvcm vcm_src vcm 1k
-xcvcm vcm 0 cap_cmim w=25.78u l=25.78u
-vvxh vxh_src 0 2.0
-rvxh vxh_src vxh 100
-vvxl vxl_src 0 1.0
-rvxl vxl_src vxl 100
+
+* references through 10 Ohm, VCM and both VX levels from the real ladder and buffers
+vrefh refh_src 0 2.5
+rrefh refh_src refh 10
+vrefl refl_src 0 0.5
+rrefl refl_src refl 10
+xladder avdd 0 refh refl off on tapl vcm taph ladder
+xreflo avdd 0 tapl vxl vxl ib_rlo off on refbuf_lo
+xrefhi avdd 0 taph vxh vxh ib_rhi off on refbuf_hi
 
 * held sample, with a 4 mV step for the overshoot
 vvsh vsh_src 0 pwl(0 1.75 20n 1.75 21n 1.754)
 rvsh vsh_src vsh 100
 
 * bias from the real cell
-vpd pd 0 0
-vpd_b pd_b 0 {vdd}
-xbias avdd 0 pd pd_b ib_sha ibias ib_comp ib_rlo ib_rhi bias
+xbias avdd 0 off on ib_sha ibias ib_comp ib_rlo ib_rhi bias
 
 * switch lines at AVDD times their gain, which the control section sets for each case
 erst p_rst 0 on 0 1
 etop p_top 0 on 0 1
 ereflo p_reflo 0 on 0 1
+erefhi p_refhi 0 on 0 0
 eamp p_amp 0 on 0 0
 es2r p_s2r 0 on 0 0
 es3 p_s3 0 on 0 1
 erst_b p_rst_b 0 on p_rst 1
 etop_b p_top_b 0 on p_top 1
 ereflo_b p_reflo_b 0 on p_reflo 1
+erefhi_b p_refhi_b 0 on p_refhi 1
 eamp_b p_amp_b 0 on p_amp 1
 es2r_b p_s2r_b 0 on p_s2r 1
 es3_b p_s3_b 0 on p_s3 1
 
 * device under test, the loop broken between OUT and RES
-xdut avdd 0 vcm vsh vxh vxl out res ibias off on p_rst p_rst_b p_top p_top_b off on p_reflo p_reflo_b p_amp p_amp_b amp
+xdut avdd 0 vcm vsh vxh vxl out res ibias off on p_rst p_rst_b p_top p_top_b p_refhi p_refhi_b p_reflo p_reflo_b p_amp p_amp_b amp
 vinj res out dc 0 ac 0
 iinj 0 out dc 0 ac 0
 
@@ -47,67 +49,61 @@ xs2rn res p_s2r bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xs2rp res p_s2r_b bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xs3n vsh p_s3 bcs 0 sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs3p vsh p_s3_b bcs avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xcs bcs vcm_src cap_cmim w=25.78u l=25.78u
+xcs bcs vcm cap_cmim w=25.78u l=25.78u
 
 * give the summing node a DC path, because it floats outside reset
 * A 1 GH inductor in its place stopped the amplify transient in its first steps at ss ("timestep too small" on vcm).
 * 1 GOhm is open beside the summing node's picofarads above a few hundred hertz, so the margins do not move.
 rop res xdut.x 1g
 
-.save v(out) v(res) i(vinj) v(ibias) i(vavdd)
+.save v(out) v(res) i(vinj) v(ibias) i(vavdd) v(vxl) v(vxh)
 
 .control
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
 
-  * set the switch lines of the case
+  * set the switch lines of the case: rst top reflo refhi amp s2r s3
   if $case = 1
-    set name = loop_reset
-    alter erst gain = 1
-    alter etop gain = 1
-    alter ereflo gain = 1
-    alter eamp gain = 0
-    alter es2r gain = 0
-    alter es3 gain = 1
+    set name = loop_reset_lo
+    set lines = ( 1 1 1 0 0 0 1 )
   end
   if $case = 2
-    set name = loop_amplify
-    alter erst gain = 0
-    alter etop gain = 1
-    alter ereflo gain = 0
-    alter eamp gain = 1
-    alter es2r gain = 0
-    alter es3 gain = 1
+    set name = loop_reset_hi
+    set lines = ( 1 1 0 1 0 0 1 )
   end
   if $case = 3
-    set name = loop_hold_cs
-    alter erst gain = 0
-    alter etop gain = 0
-    alter ereflo gain = 0
-    alter eamp gain = 0
-    alter es2r gain = 1
-    alter es3 gain = 0
+    set name = loop_amplify
+    set lines = ( 0 1 0 0 1 0 1 )
   end
   if $case = 4
-    set name = loop_hold
-    alter erst gain = 0
-    alter etop gain = 0
-    alter ereflo gain = 0
-    alter eamp gain = 0
-    alter es2r gain = 0
-    alter es3 gain = 1
+    set name = loop_hold_cs
+    set lines = ( 0 0 0 0 0 1 0 )
   end
+  if $case = 5
+    set name = loop_hold
+    set lines = ( 0 0 0 0 0 0 1 )
+  end
+  alter erst gain = $lines[1]
+  alter etop gain = $lines[2]
+  alter ereflo gain = $lines[3]
+  alter erefhi gain = $lines[4]
+  alter eamp gain = $lines[5]
+  alter es2r gain = $lines[6]
+  alter es3 gain = $lines[7]
 
   * check the operating point
-  * With its bias started the deck draws 125 uA to 245 uA from AVDD over the corners, and almost nothing without.
+  * With its bias started the deck draws about 230 uA to 440 uA from AVDD over the corners, and almost nothing without.
   op
   let start_ibias = v(ibias)
   let start_supply = -i(vavdd)
   let start_res = v(res)
-  echo "$name operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V"
-  let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 400e-6)
+  let start_vxl = v(vxl)
+  let start_vxh = v(vxh)
+  echo "$name operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V, VXL $&start_vxl V, VXH $&start_vxh V"
+  let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 800e-6)
   let wrong = wrong + (start_res lt 1.45) + (start_res gt 1.55)
+  let wrong = wrong + (abs(start_vxl - 1.0) gt 0.02) + (abs(start_vxh - 2.0) gt 0.02)
   if wrong > 0
-    echo "Error: the $name operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 400 uA or RES 1.45 V to 1.55 V"
+    echo "Error: the $name operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 800 uA, RES 1.45 V to 1.55 V or VXL and VXH within 20 mV of 1 V and 2 V"
     quit 1
   end
 
@@ -129,6 +125,7 @@ end
 alter erst gain = 0
 alter etop gain = 1
 alter ereflo gain = 0
+alter erefhi gain = 0
 alter eamp gain = 1
 alter es2r gain = 0
 alter es3 gain = 1
