@@ -74,5 +74,6 @@ xcd1 VSS VSS cap_cmim w=18.2u l=18.2u $ dummy
 xcd2 VSS VSS cap_cmim w=18.2u l=18.2u $ dummy
 xcc1 RES VSS cap_cmim w=18.2u l=18.2u $ load compensation, sets the hold crossover
 xcc2 RES VSS cap_cmim w=18.2u l=18.2u $ second unit: 60 deg in hold without Cs at ff
+xcc3 RES VSS cap_cmim w=16.3u l=16.3u $ 0.4 pF: 60 deg in reset with the far plate on a buffer; a full unit slowed the residue's recovery at ss
 
 .ends amp

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, row DR20 from the review of the ``pd`` bench's release, rows DR21 to DR25 from the review of the plan for accuracy over mismatch, CI cost and the drawn core, and row DR26 from a review of the buffers' load cases.
+The plan of adc8 was reviewed before design work by working concrete cases through it. Each finding below had a failing case, and the plan was changed to remove it. The last column names the test or sign-off row that covers the finding in this project, or says plainly that the part is not built yet. Rows DR1 to DR8 come from the first review of the plan, rows DR9 to DR11 from a second reading of the plan and the specification, rows DR12 to DR17 from the review of the first converter and of the plan for closing the corners and drawing the amplifier, rows DR18 and DR19 from the logic leakage estimate and the review of the split control logic, row DR20 from the review of the ``pd`` bench's release, rows DR21 to DR25 from the review of the plan for accuracy over mismatch, CI cost and the drawn core, and rows DR26 and DR27 from a review of the buffers' load cases and of the references in the amplifier's reset loop.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan of adc8 was reviewed before design work by working concrete cases throu
      - With S5l open, ``refbuf_lo`` had 38.4 degrees of phase margin at ss.
      - An RC on its output damps the loop.
      - ``refbuf_loop`` breaks each buffer's loop with its far-plate switch open (``refbuf_phase_margin``).
+   * - DR27
+     - high
+     - With the far plate on the real VXH buffer, the G2A reset loop had 53.1 degrees at ff, 3.0 V, 105 C.
+     - A 0.4 pF load unit on RES.
+     - ``amp_loop`` resets onto each real reference (``amp_phase_margin``).

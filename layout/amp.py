@@ -45,6 +45,9 @@ class Amp:
     def __init__(self, schematic, build):
         self.ports, devices = netlist.read_subckt(schematic, "amp")
         self.devices = {device.name: device for device in devices}
+
+        # load-compensation units on RES continue the capacitor row east of the array
+        self.loads = sorted(name for name in self.devices if name.startswith("xcc"))
         self.cache = Path(build, "pcells")
         self.canvas = Canvas("amp")
 
@@ -72,8 +75,8 @@ class Amp:
         return [self.mos(model_of, nets=("VSS", "VSS", "VSS", "VSS"), width=device.um("w") / PAIR_UNITS, count=1)
                 for _ in range(units)]
 
-    def caps(self):
-        device = self.devices["xcfb"]
+    def caps(self, name="xcfb"):
+        device = self.devices[name]
         return pcells.load("cmim", {"w": um(device.um("w")), "l": um(device.um("l"))}, self.cache), device.um("w")
 
     # floorplan
@@ -144,7 +147,7 @@ class Amp:
             row.y = y + row.below()
             y = row.y + row.above() + (6.0 if name == "sink" else 1.5)
         top_edge = y + 3.0
-        right_edge = X0 + 6 * CAP_PITCH + side + 0.6 + 6.0
+        right_edge = X0 + (4 + len(self.loads)) * CAP_PITCH + side + 0.6 + 6.0
 
         for row in rows.values():
             row.draw_devices(canvas)
@@ -169,12 +172,14 @@ class Amp:
 
     def capacitors(self, cell, spines):
         canvas, side, y0 = self.canvas, self.side, self.cap_y
-        names = ["xcd1", "xcin1", "xcfb", "xcin2", "xcd2", "xcc1", "xcc2"]
+        names = ["xcd1", "xcin1", "xcfb", "xcin2", "xcd2"] + self.loads
         self.cap_x = {name: X0 + index * CAP_PITCH for index, name in enumerate(names)}
+        # draw each load unit at its own size from the west edge of its pitch; the array units share one cell
         for name in names:
-            canvas.cell.add(gdstk.Reference(cell, (self.cap_x[name], y0)))
+            unit = self.caps(name)[0] if name in self.loads else cell
+            canvas.cell.add(gdstk.Reference(unit, (self.cap_x[name], y0)))
         far_row = self.rows_["far"]
-        spines.block(X0 - 1.0, y0 - 2.0, self.cap_x["xcc2"] + side + 1.0, y0 + side + 2.0)
+        spines.block(X0 - 1.0, y0 - 2.0, self.cap_x[names[-1]] + side + 1.0, y0 + side + 2.0)
 
         def feed(net, x, top, half=1.0):
             """A Metal4 line from the far row's channel up to a plate or guard, with Via4 cuts under it."""
@@ -184,8 +189,8 @@ class Amp:
             canvas.cuts("Metal4", x - half, top - 1.0, x + half, top + 1.0)
 
         # bottom plates of the far side and of every unit tied to VSS
-        for name, net in [("xcin1", "far"), ("xcin2", "far"), ("xcd1", "VSS"), ("xcd2", "VSS"), ("xcc1", "VSS"),
-                          ("xcc2", "VSS")]:
+        for name, net in [("xcin1", "far"), ("xcin2", "far"), ("xcd1", "VSS"), ("xcd2", "VSS")] + [
+                (load, "VSS") for load in self.loads]:
             feed(net, self.cap_x[name] + side / 2, y0 + 2.0)
 
         # guard every gap between plates on Metal5, so that no top plate sees a neighbour's bottom plate
@@ -229,8 +234,8 @@ class Amp:
             canvas.cuts("Metal4", middle - GUARD / 2, line - 0.9, middle + GUARD / 2, line + 0.9)
         bar = y0 + side - 3.0
         canvas.rect("TopMetal2", gap - 1.0, bar - 1.0, gap + 1.0, riser + 1.0)
-        canvas.rect("TopMetal2", gap - 1.0, bar - 1.0, self.cap_x["xcc2"] + side / 2 + 1.0, bar + 1.0)
-        for name in ("xcc1", "xcc2"):
+        canvas.rect("TopMetal2", gap - 1.0, bar - 1.0, self.cap_x[self.loads[-1]] + side / 2 + 1.0, bar + 1.0)
+        for name in self.loads:
             canvas.stack(self.cap_x[name] + side / 2, bar, "TopMetal1", "TopMetal2")
         self.res_spine = (gap, line)
 
@@ -286,7 +291,7 @@ class Amp:
         res_y = rows["switch"].track_y("d", "RES")
         spines.add("RES", line, res_y, gap, fixed=True)
         self.tracks[("switch", "d", "RES")].append(gap)
-        self.pins = {"RES": ("TopMetal2", self.cap_x["xcc2"] + self.side / 2, line - 0.5)}
+        self.pins = {"RES": ("TopMetal2", self.cap_x[self.loads[-1]] + self.side / 2, line - 0.5)}
         east = self.edges[2] - 4.0
         avdd = [(name, channel) for name, channel, _ in by_net["AVDD"]]
         ys = [rows[name].track_y(channel, "AVDD") for name, channel in avdd]

@@ -258,7 +258,7 @@ The amplifier, the S/H and both buffers bring their feedback loop out as two por
 
 ## Layout
 
-`layout/amp.py` draws `amp` with gdstk from the kit's KLayout PCells, each drawn once by KLayout, and reads every device size from `cells/amp.sp`, so a resized device needs only a rebuild. The capacitor row is ordered D C1 F C2 D with the feedback unit F at the centre, and the two load-compensation units continue the row. The summing node x and the 2C top plates run on their own metal above the plates, shielded from RES, OUT and the far plate. The input pair is interdigitated with dummies, the switches sit beside the plates that they serve, and a substrate-tie ring and an N-well ring surround the block. Every port is labelled on metal in the top cell. The script writes only `build/layout/amp.gds`.
+`layout/amp.py` draws `amp` with gdstk from the kit's KLayout PCells, each drawn once by KLayout, and reads every device size from `cells/amp.sp`, so a resized device needs only a rebuild. The capacitor row is ordered D C1 F C2 D with the feedback unit F at the centre, and the three load-compensation units on RES (two of 0.5 pF and one of 0.4 pF) continue the row. The summing node x and the 2C top plates run on their own metal above the plates, shielded from RES, OUT and the far plate. The input pair is interdigitated with dummies, the switches sit beside the plates that they serve, and a substrate-tie ring and an N-well ring surround the block. Every port is labelled on metal in the top cell. The script writes only `build/layout/amp.gds`.
 
 ![amp layout](doc/amp_layout.png)
 
