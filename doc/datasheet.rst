@@ -31,7 +31,7 @@ Pins
    * - REFH, REFL
      - analog in
      - 2.5 V, 0.5 V
-     - reference levels that set the range
+     - reference levels that set the range. Each carries the ladder's 50 uA while the macro is awake. The figures were measured with 10 Ohm in series.
    * - CLK
      - in
      - DVDD
@@ -60,6 +60,8 @@ Pins
      - out
      - DVDD
      - high from the WAKE_CYCLES-th rising CLK edge after PD falls
+
+Drive VIN from a low impedance (the conversion figures were measured through 200 Ohm). At the start of each track phase the 1 pF sampling capacitor, still charged to the last residue, is connected to VIN and must be recharged within 875 ns, so a high-impedance divider needs a capacitor at the pin or a buffer.
 
 WAKE_CYCLES counts the two synchroniser stages of the PD release and is 7 by default, so a START on the eighth edge, 2 us after a release that fell just after a CLK edge, is taken. Built with WAKE_CYCLES = 3, the macro takes a START 1 us after the release.
 
@@ -114,6 +116,8 @@ Power-down and wake-up
 ----------------------
 
 PD or RST_N powers the macro down at once, without the clock. The bias, the ladder and every amplifier are switched off, every switch line is forced low, and READY, DONE and DOUT are held at 0. The control logic is split in two. A small always-on slice holds the clock gate (the kit's sg13g2_lgcp_1), the two-stage synchroniser of the release and the clamps on every output. The conversion sequencer, with most of the flip-flops, sits behind a supply switch that opens while the macro is powered down, because its flip-flops alone would leak more than the power-down limit at the fast corner.
+
+Bring DVDD up no later than AVDD and keep it up while AVDD is up. The level shifters hold the switches open and the blocks powered down only while DVDD is present, so with AVDD alone the macro draws far more than its power-down current and loads VIN.
 
 When PD falls, the supply switch closes at once. The first rising CLK edge releases pd_ana, so the analog blocks start together, and the second releases the sequencer from reset, a full clock after its supply has returned. The sample-and-hold then tracks VIN and the amplifier waits in reset until START is taken. An input that sits exactly on an internal code edge of the ideal transfer can convert to either neighbouring code.
 Model, ENOB and linearity
