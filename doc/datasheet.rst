@@ -155,7 +155,7 @@ The control logic is synthesisable SystemVerilog in ``rtl/``. ``adc_ctrl`` is th
 Figures
 -------
 
-Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit ac70c6f on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 41 of 43 spec items met, the two unmet items being the buffer offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
+Every figure and curve in this section comes from one run of ``.ci/run`` on a clean clone of commit b97aa53 on 2026-12-25 (``signoff run signoff/adc.toml``: SIGNOFF OPEN, 41 of 43 spec items met, the two unmet items being the buffer offset rows with mismatch listed in ``signoff/pending``, and all three planted faults of this configuration caught; ``signoff run signoff/amp.toml``: SIGNOFF PASS; ``make mismatch`` on the sign-off run). The tables were written by ``python3 doc/make_results.py RUN --rst`` from that run's ``spec/values.csv`` and run folders, and the curves by ``make plots RUN=...`` (``doc/make_plots.py``) from the same run's folders at tt. Each corner column gives the least and greatest value printed at that corner. The offsets are untrimmed, and the rows with mismatch give the mean minus and plus 3 sigma of 30 fixed seeds at tt. The status names the source of each figure: the schematic, the extracted amplifier (with every other block from its schematic), the real-number model with parameters measured at the corner, or a logic tool.
 
 The converter, ``signoff run signoff/adc.toml``:
 
@@ -167,16 +167,16 @@ The converter, ``signoff run signoff/adc.toml``:
    "wakeup", "wakeup.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp"
    "wakeup_1us", "wakeup_fast.error_lsb", ">= -1 and <= 1 LSB", "0", "0", "0", "met on the extracted amp (stretch)"
    "bias_startup", "bias_startup.settle_us", "<= 1 us", "0.29378", "0.30922", "0.28517", "met on the schematic"
-   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45953 to 0.67807", "met on the extracted amp"
-   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.5819", "", "", "met on the extracted amp"
-   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9996", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
+   "pd_current", "pd.supply_ua", "<= 1 uA", "", "", "0.45996 to 0.67856", "met on the extracted amp"
+   "active_power", "conversion.active_mw", "<= 1.6 mW", "1.582", "", "", "met on the extracted amp"
+   "amp_gain", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9997", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
    "amp_gain_mismatch", "amp_gain.gain", ">= 1.994 and <= 2.006", "1.9952 to 2.0016", "", "", "met on the extracted amp"
-   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "64.84 to 92.87", "66.3 to 95.75", "63.07 to 91.32", "met on the extracted amp"
+   "amp_phase_margin", "amp_loop.phase_margin_deg", ">= 60 deg", "65.18 to 91.96", "66.74 to 94.27", "63.78 to 90.91", "met on the extracted amp"
    "sha_phase_margin", "sha_loop.phase_margin_deg", ">= 60 deg", "68.52 to 79.81", "69.57 to 80.85", "66.37 to 78.46", "met on the schematic"
-   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "68.64 to 78.53", "71.31 to 85.99", "64.89 to 74.32", "met on the schematic"
-   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.9217", "7.9561", "7.9227", "met on the model, with block parameters from the extracted amp"
-   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.9217", "7.9561", "7.9227", "met on the model, with block parameters from the extracted amp (stretch)"
-   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.437", "1.2014", "1.7344", "met on the model against the transistors, with the extracted amp"
+   "refbuf_phase_margin", "refbuf_loop.phase_margin_deg", ">= 60 deg", "68.71 to 96.2", "73.07 to 90.25", "64.97 to 97.17", "met on the schematic"
+   "enob", "model_enob.enob_bits", ">= 7.3 bit", "7.9408", "7.9586", "7.9309", "met on the model, with block parameters from the extracted amp"
+   "enob_stretch", "model_enob.enob_bits", ">= 7.7 bit", "7.9408", "7.9586", "7.9309", "met on the model, with block parameters from the extracted amp (stretch)"
+   "model_agreement", "model_agreement.residue_error_mv", ">= -4 and <= 4 mV", "1.5351", "1.1497", "1.7608", "met on the model against the transistors, with the extracted amp"
    "logic_bench", "logic_bench.failures", "<= 0", "0", "", "", "met on the RTL and model in Verilator"
    "logic_reset", "logic_reset.unknown_outputs", "<= 0", "0", "", "", "met on the RTL in Icarus"
    "flow_violations", "flow.route_violations", "<= 0", "0", "", "", "met on the stock OpenROAD flow"
@@ -195,14 +195,14 @@ The converter, ``signoff run signoff/adc.toml``:
    "sha_hold_error", "sha_loop.hold_error_mv", "<= 0.7 mV", "0.514", "0.479", "0.482", "met on the schematic"
    "sha_dc_gain_low", "sha_loop.dc_gain_low_db", ">= 70 dB", "74.752", "74.003", "73.858", "met on the schematic"
    "sha_dc_gain_high", "sha_loop.dc_gain_high_db", ">= 70 dB", "74.116", "72.933", "75.795", "met on the schematic"
-   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "0.13", "0.119", "0.173", "met on the extracted amp"
-   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.112 to 0.1174", "0.1151 to 0.16", "0.135 to 0.139", "met on the schematic"
-   "refbuf_slew", "refbuf_loop.slew_v_per_us", ">= 15 V/us", "136.77 to 149.59", "114.2 to 130.8", "151.06 to 162.67", "met on the schematic"
-   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "-0.046", "-0.0045", "-0.127", "met on the extracted amp"
-   "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-1.6186 to 1.3923", "", "", "met on the extracted amp"
+   "amp_hold_step", "amp_gain.hold_step_mv", ">= -0.3 and <= 0.3 mV", "0.1438", "0.13", "0.197", "met on the extracted amp"
+   "refbuf_settle", "refbuf_loop.farplate_error_mv", "<= 0.3 mV", "0.1073 to 0.114", "0.0964 to 0.16", "0.135 to 0.141", "met on the schematic"
+   "refbuf_slew", "refbuf_loop.slew_v_per_us", ">= 15 V/us", "136.95 to 162.94", "114.35 to 141.5", "151.36 to 178.28", "met on the schematic"
+   "amp_offset", "amp_offset.offset_mv", ">= -0.7 and <= 0.7 mV", "-0.0815", "-0.026", "-0.187", "met on the extracted amp"
+   "amp_offset_mismatch", "amp_offset.offset_mv", ">= -2 and <= 2 mV", "-1.5711 to 1.3317", "", "", "met on the extracted amp"
    "comp_offset_mismatch", "comp_offset.offset_mv", ">= -4 and <= 4 mV", "-2.0492 to 2.3388", "", "", "met on the schematic"
    "refbuf_lo_offset_mismatch", "refbuf_offset.lo_offset_mv", ">= -2 and <= 2 mV", "-2.7041 to 2.0417", "", "", "unmet on the schematic"
-   "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-3.0005 to 3.4889", "", "", "unmet on the schematic"
+   "refbuf_hi_offset_mismatch", "refbuf_offset.hi_offset_mv", ">= -2 and <= 2 mV", "-2.3748 to 3.1409", "", "", "unmet on the schematic"
    "sha_offset_mismatch", "sha_offset.offset_mv", ">= -3.9 and <= 3.9 mV", "-0.011682 to 0.13913", "", "", "met on the schematic"
    "ladder_tap_lo_mismatch", "refbuf_offset.tap_lo_error_mv", ">= -2 and <= 2 mV", "-1.4571 to 1.4284", "", "", "met on the schematic"
    "ladder_tap_mid_mismatch", "refbuf_offset.tap_mid_error_mv", ">= -2 and <= 2 mV", "-1.2943 to 1.2986", "", "", "met on the schematic"
@@ -213,7 +213,7 @@ The drawn amplifier on its own, ``signoff run signoff/amp.toml``:
 .. csv-table::
    :header: "row", "figure", "limit", "tt", "ss", "ff", "status"
 
-   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9996", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
+   "amp_gain_extracted", "amp_gain.gain", ">= 1.997 and <= 2.003", "1.9994 to 1.9997", "1.9994 to 1.9997", "1.9994 to 1.9996", "met on the extracted amp"
 
 The model's parameters, as ``model_enob`` measured them at each corner (levels, offsets and noise in volts, amp_tau in ns, amp_slew in V/ns, gains and kick_share as ratios; the noise figures are rms estimates from ``.noise`` runs):
 
@@ -226,16 +226,16 @@ The model's parameters, as ``model_enob`` measured them at each corner (levels, 
    "sha_gain", "0.999736", "0.999965", "0.999726"
    "sha_offset", "1.21092e-05", "0.000179071", "-8.24426e-05"
    "comp_offset", "1.19927e-05", "1.19903e-05", "1.20163e-05"
-   "amp_gain", "1.99951", "1.99954", "1.99948"
-   "amp_offset", "-0.000110181", "-3.58022e-05", "-0.000265167"
-   "amp_tau", "31.617", "18.6301", "0"
-   "amp_slew", "0.049817", "0.0352168", "1"
-   "hold_step", "3.47833e-05", "6.63333e-05", "3.38167e-05"
+   "amp_gain", "1.99952", "1.99955", "1.99948"
+   "amp_offset", "-0.000182449", "-7.794e-05", "-0.000383833"
+   "amp_tau", "20.0946", "16.786", "0"
+   "amp_slew", "0.040134", "0.0282562", "1"
+   "hold_step", "5.11833e-05", "7.665e-05", "5.81667e-05"
    "kick_share", "0", "0", "0"
-   "sha_noise", "0.000253077", "0.000222627", "0.000291517"
-   "amp_reset_noise", "0.000479514", "0.000408036", "0.000575187"
-   "amp_noise", "0.000479514", "0.000408036", "0.000575187"
-   "comp_noise", "0.000126165", "0.000114", "0.000139927"
+   "sha_noise", "0.000253071", "0.000222623", "0.000291508"
+   "amp_reset_noise", "0.000414405", "0.000351507", "0.000497751"
+   "amp_noise", "0.000414405", "0.000351507", "0.000497751"
+   "comp_noise", "0.000126145", "0.000113985", "0.000139898"
    "seed", "1", "1", "1"
 
 Accuracy over mismatch
@@ -248,30 +248,30 @@ The static accuracy of a die over mismatch, untrimmed, from ``make mismatch`` (`
 
    "comparator threshold", "comp_offset_mismatch (comp_offset.offset_mv)", "+0.145 mV", "0.731 mV"
    "VXL against its tap", "refbuf_lo_offset_mismatch (refbuf_offset.lo_offset_mv)", "-0.331 mV", "0.791 mV"
-   "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.244 mV", "1.082 mV"
+   "VXH against its tap", "refbuf_hi_offset_mismatch (refbuf_offset.hi_offset_mv)", "+0.383 mV", "0.919 mV"
    "tap at 1.0 V", "ladder_tap_lo_mismatch (refbuf_offset.tap_lo_error_mv)", "-0.014 mV", "0.481 mV"
    "tap at 1.5 V (VCM)", "ladder_tap_mid_mismatch (refbuf_offset.tap_mid_error_mv)", "+0.002 mV", "0.432 mV"
    "tap at 2.0 V", "ladder_tap_hi_mismatch (refbuf_offset.tap_hi_error_mv)", "-0.052 mV", "0.342 mV"
-   "G2A offset, referred to the input", "amp_offset_mismatch (amp_offset.offset_mv)", "-0.113 mV", "0.502 mV"
+   "G2A offset, referred to the input", "amp_offset_mismatch (amp_offset.offset_mv)", "-0.120 mV", "0.484 mV"
    "G2A gain", "amp_gain_mismatch (amp_gain.gain)", "1.9994", "0.0014"
    "S/H offset", "sha_offset_mismatch (sha_offset.offset_mv)", "+0.064 mV", "0.025 mV"
 
 .. csv-table::
    :header: "figure over 1,000 dies", "mean - 3 sigma", "mean + 3 sigma", "worst die"
 
-   "offset", "-0.823 LSB", "+0.417 LSB", "-0.780 LSB"
-   "gain error", "-0.801 LSB", "+1.650 LSB", "+1.623 LSB"
-   "DNL", "-0.637 LSB", "+0.218 LSB", "-0.627 LSB"
-   "INL", "-0.522 LSB", "+0.583 LSB", "+0.437 LSB"
+   "offset", "-0.773 LSB", "+0.431 LSB", "-0.780 LSB"
+   "gain error", "-0.766 LSB", "+1.511 LSB", "+1.435 LSB"
+   "DNL", "-0.641 LSB", "+0.362 LSB", "-0.565 LSB"
+   "INL", "-0.456 LSB", "+0.515 LSB", "+0.437 LSB"
 
-No die of the 1,000 misses a code. The aim of a DNL within 0.5 LSB at 3 sigma is not reached: the lower bound is -0.637 LSB. The comparator sigma of 0.73 mV is within the 0.8 mV that the aim needs, but the G2A gain sigma of 0.07% is above 0.05%, and the buffer offset rows stand in ``signoff/pending`` at -2.70 mV to +2.04 mV (VXL) and -3.00 mV to +3.49 mV (VXH) at 3 sigma. The run of 22ca117, with the first comparator, G2A and buffers, gave DNL -1.316 LSB to +0.986 LSB with 12 dies missing a code.
+No die of the 1,000 misses a code. The aim of a DNL within 0.5 LSB at 3 sigma is not reached: the lower bound is -0.641 LSB. The comparator sigma of 0.73 mV is within the 0.8 mV that the aim needs, but the G2A gain sigma of 0.07% is above 0.05%, and the buffer offset rows stand in ``signoff/pending`` at -2.70 mV to +2.04 mV (VXL) and -2.37 mV to +3.14 mV (VXH) at 3 sigma. The run of 22ca117, with the first comparator, G2A and buffers, gave DNL -1.316 LSB to +0.986 LSB with 12 dies missing a code.
 
-Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL -0.149 LSB and worst INL -0.165 LSB against the end-point line (at ss +0.168 LSB and -0.102 LSB, at ff +0.167 LSB and -0.158 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
+Transfer of the model at tt, from the 8192-conversion ramp of ``model_enob``: worst DNL +0.136 LSB and worst INL +0.130 LSB against the end-point line (at ss +0.104 LSB and +0.096 LSB, at ff +0.136 LSB and -0.129 LSB). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/ramp_codes.txt`` of the run above.
 
 .. image:: transfer.png
    :alt: model transfer with DNL and INL at tt
 
-Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.45 dB, 7.922 bits (7.956 bits at ss, 7.923 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
+Spectrum of the 2048-point ENOB record of the model at tt, a 0.98 V sine in bin 1021: SINAD 49.56 dB, 7.941 bits (7.959 bits at ss, 7.931 bits at ff). Drawn by ``doc/make_plots.py`` from ``spec/model_enob/tt/sine_codes.txt`` of the run above.
 
 .. image:: spectrum.png
    :alt: spectrum of the ENOB record at tt

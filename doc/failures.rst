@@ -392,3 +392,8 @@ Amplifier reset loop on the real references
 1. A third 0.5 pF load-compensation unit on RES. Every configuration held 63.3 degrees or more at every corner and crossing, but the residue's move from F3 to F0 at ss grew from -1.12 mV to -1.24 mV, because the larger load slows the recovery of RES from the S/H kick at R0.
 2. A 0.4 pF unit, with the RC of ``refbuf_lo`` added to ``refbuf_hi`` as well. The reset loop held 63.0 degrees at ff, 3.0 V, 105 C, but ``conversion`` stopped with "timestep too small" on node refh at 17.4 us at tt and at 15.3 us at ss, as an AC-deck copy with a 0.35 pF unit had done at ss.
 3. The 0.4 pF unit alone. Every configuration holds 63.8 degrees or more at tt, ss and ff and 61.5 degrees or more at the crossings (reset onto VXH at ff, 3.0 V, 105 C). The residue's move reads -1.17 mV to +0.93 mV at ss and -0.22 mV to +0.75 mV at ff, against -1.12 mV to +0.90 mV and -0.24 mV to +0.74 mV before, ``amp_hold_step`` 0.13 mV to 0.197 mV, the gain 1.9994 to 1.9997 and the offset with mismatch -1.57 mV to +1.33 mV. The conversion and the active power are unchanged. Kept.
+
+Function deck over ten minutes on a slower machine
+--------------------------------------------------
+
+On an 8-core Intel Xeon machine at 2.0 GHz the ``.ci/run`` of b97aa53 took 34 minutes and 9812 s of CPU, 47.8% of the 20525 s that d614d91 took there, but its ``function`` run at tt took 692 s, over the 10 minutes that one run may take. The benches ran about three times as long as on the AMD EPYC machine of the earlier runs, and the ``function`` deck of 079d02b took 664 s at tt on the Intel machine too, so the overrun is the machine's and not the change's. The deck is not yet cheaper, and the item stands in ``signoff/pending`` (``ci_longest_run``).
