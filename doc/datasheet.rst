@@ -120,6 +120,7 @@ PD or RST_N powers the macro down at once, without the clock. The bias, the ladd
 Bring DVDD up no later than AVDD and keep it up while AVDD is up. The level shifters hold the switches open and the blocks powered down only while DVDD is present, so with AVDD alone the macro draws far more than its power-down current and loads VIN.
 
 When PD falls, the supply switch closes at once. The first rising CLK edge releases pd_ana, so the analog blocks start together, and the second releases the sequencer from reset, a full clock after its supply has returned. The sample-and-hold then tracks VIN and the amplifier waits in reset until START is taken. An input that sits exactly on an internal code edge of the ideal transfer can convert to either neighbouring code.
+
 Model, ENOB and linearity
 -------------------------
 
