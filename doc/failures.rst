@@ -387,10 +387,10 @@ The RC slows the far plate at ss, 105 C, where ``refbuf_settle`` reads 0.15 mV f
 Amplifier reset loop on the real references
 -------------------------------------------
 
-``amp_loop`` had taken VXH and VXL from ideal sources through 100 Ohm and reset the amplifier with the far plate on VXL only. With the ladder and both buffers in their place, and a reset case for each reference, the reset loop with the far plate on VXH had 59.9 degrees at tt and 55.7 degrees at ff, and 53.1 degrees at ff, 3.0 V, 105 C. In reset the 1 pF of 2C hangs on the summing node and reaches VX through S5h or S5l. Above its own loop bandwidth the buffer's output impedance rises to about 3 kOhm at 55 MHz, where the reset loop crosses over, so the far plate no longer loads RES and the crossover moves out. With ideal references the same corner had 62.5 degrees, so the buffers cost about 10 degrees and the amplifier itself had little to spare. In AC decks that copy the reset case, the RC of ``refbuf_lo`` on both buffers gained only 3.5 degrees (56.6 degrees at ff, 3.0 V, 105 C), and plain capacitors of up to 4 pF on VX took the buffers' own margins below 60 degrees. The attempts on the amplifier were each drawn, extracted and judged with ``amp_loop`` at tt, ss, ff and the crossings, and with a copy of the ``conversion`` deck that reads RES 2 ns ahead of F3 and of the next F0 over bits 1 to 7 of three conversions, because a change must not worsen the listed ``macro_hold_step`` by over a tenth:
+``amp_loop`` had taken VXH and VXL from ideal sources through 100 Ohm and reset the amplifier with the far plate on VXL only. With the ladder and both buffers in their place, and a reset case for each reference, the reset loop with the far plate on VXH had 59.9 degrees at tt and 55.7 degrees at ff, and 53.1 degrees at ff, 3.0 V, 105 C. In reset the 1 pF of 2C hangs on the summing node and reaches VX through S5h or S5l. Above its own loop bandwidth the buffer's output impedance rises to about 3 kOhm at 55 MHz, where the reset loop crosses over, so the far plate no longer loads RES and the crossover moves out. With ideal references the same corner had 62.5 degrees, so the buffers cost about 10 degrees and the amplifier itself had little to spare. In AC decks that copy the reset case, the RC of ``refbuf_lo`` on both buffers gained only 2.7 degrees (55.8 degrees at ff, 3.0 V, 105 C), and plain capacitors of up to 4 pF on VX took the buffers' own margins below 60 degrees. The attempts on the amplifier were each drawn, extracted and judged with ``amp_loop`` at tt, ss, ff and the crossings, and with a copy of the ``conversion`` deck that reads RES 2 ns ahead of F3 and of the next F0 over bits 1 to 7 of three conversions, because a change must not worsen the listed ``macro_hold_step`` by over a tenth:
 
 1. A third 0.5 pF load-compensation unit on RES. Every configuration held 63.3 degrees or more at every corner and crossing, but the residue's move from F3 to F0 at ss grew from -1.12 mV to -1.24 mV, because the larger load slows the recovery of RES from the S/H kick at R0.
-2. A 0.4 pF unit, with the RC of ``refbuf_lo`` added to ``refbuf_hi`` as well. The reset loop held 63.0 degrees at ff, 3.0 V, 105 C, but ``conversion`` stopped with "timestep too small" on node refh at 17.4 us at tt and at 15.3 us at ss, as an AC-deck copy with a 0.35 pF unit had done at ss.
+2. A 0.4 pF unit, with the RC of ``refbuf_lo`` added to ``refbuf_hi`` as well. The reset loop held 63.0 degrees at ff, 3.0 V, 105 C, but ``conversion`` stopped with "timestep too small" on node refh at 17.4 us at tt and at 15.3 us at ss, as a copy of that deck with a 0.35 pF unit added to the earlier extraction had done at ss.
 3. The 0.4 pF unit alone. Every configuration holds 63.8 degrees or more at tt, ss and ff and 61.5 degrees or more at the crossings (reset onto VXH at ff, 3.0 V, 105 C). The residue's move reads -1.17 mV to +0.93 mV at ss and -0.22 mV to +0.75 mV at ff, against -1.12 mV to +0.90 mV and -0.24 mV to +0.74 mV before, ``amp_hold_step`` 0.13 mV to 0.197 mV, the gain 1.9994 to 1.9997 and the offset with mismatch -1.57 mV to +1.33 mV. The conversion and the active power are unchanged. Kept.
 
 Function deck over ten minutes on a slower machine
