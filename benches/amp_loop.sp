@@ -99,11 +99,11 @@ foreach case 1 2 3 4 5
   let start_vxl = v(vxl)
   let start_vxh = v(vxh)
   echo "$name operating point: IBIAS $&start_ibias V, AVDD current $&start_supply A, RES $&start_res V, VXL $&start_vxl V, VXH $&start_vxh V"
-  let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 800e-6)
+  let wrong = (start_ibias lt 0.5) + (start_ibias gt 1.0) + (start_supply lt 20e-6) + (start_supply gt 700e-6)
   let wrong = wrong + (start_res lt 1.45) + (start_res gt 1.55)
   let wrong = wrong + (abs(start_vxl - 1.0) gt 0.02) + (abs(start_vxh - 2.0) gt 0.02)
   if wrong > 0
-    echo "Error: the $name operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 800 uA, RES 1.45 V to 1.55 V or VXL and VXH within 20 mV of 1 V and 2 V"
+    echo "Error: the $name operating point is outside IBIAS 0.5 V to 1 V, AVDD current 20 uA to 700 uA, RES 1.45 V to 1.55 V or VXL and VXH within 20 mV of 1 V and 2 V"
     quit 1
   end
 

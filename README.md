@@ -115,7 +115,7 @@ The table comes from `make mismatch` in that run. No die of the 1,000 misses a c
 Note these limits of the figures:
 - The control logic runs in d_cosim and draws no current in every macro bench, so `active_mw` counts the analog part and the level shifters only. `pd` runs the whole macro with the synthesised logic on the kit's cells behind its supply switch, and `pd_release` the logic, its supply switch and the level shifters alone, both at ff only.
 - The two buffer offset rows with mismatch are unmet and stand in `signoff/pending` with their attempts. The 30 seeds draw per device in netlist order, so a change to one cell can move another cell's figure: the G2A offset with mismatch read -4.47 mV to +4.65 mV at 3 sigma in the run of 8cc2c41, before the S7 dummies were resized and -5.53 mV to +5.77 mV in the run of 22ca117, and the buffer offsets moved when the tap capacitors were added to the ladder, which comes first in `refbuf_offset`, and VXH moved from -3.00 mV to +3.49 mV to -2.37 mV to +3.14 mV when the damping RC was added to `refbuf_lo`, which comes before `refbuf_hi`.
-- The residue's move from F3 to the next F0 in the whole macro (up to 1.17 mV at ss, read 2 ns ahead of F3 and F0 over bits 1 to 7) is larger than `amp_hold_step` shows, because the S/H kick in `amp_gain` lacks the comparator's load on B and RES follows VCM, while the held sample stays within 0.73 mV of RES at F3 (`signoff/pending`, `macro_hold_step`).
+- The residue's move from F3 to the next F0 in the whole macro (up to 1.17 mV at ss, read 2 ns ahead of F3 and F0 over bits 1 to 7 in a copy of the `conversion` deck run on ab22e89, outside CI) is larger than `amp_hold_step` shows, because the S/H kick in `amp_gain` lacks the comparator's load on B and RES follows VCM, while the held sample stays within 0.73 mV of RES at F3 (`signoff/pending`, `macro_hold_step`).
 - The active power is 1.582 mW at tt against the 1.6 mW limit, 18 uW of margin, since the G2A was made faster for the comparator's load.
 - `doc/crossings.rst` is from `make crossings` on commit 8cc2c41, before the S/H and the S7 dummies were changed, and is not regenerated here. The S/H and amplifier figures at the crossings after those changes come from single-bench runs, listed in `doc/failures.rst` ("S/H gain and hold error at the hot crossings", "Amplifier hold step at low supply when hot").
 - The sign-off tool labels every figure of `signoff/adc.toml` "schematic" in `values.csv`, also where the bench simulated the extracted amplifier, so the status column above is taken from the netlists of each bench.
